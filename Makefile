@@ -1,0 +1,54 @@
+# HORMAC build: leaf netlists, symbols, control logic and checks
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
+SYMBOLS := $(CELLS:%=cells/%.sym)
+
+.PHONY: all netlists symbols rtl check stage signoff clean
+all: netlists rtl
+
+netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
+symbols: $(SYMBOLS)
+
+# SYMBOLS
+# Port order of every netlist follows the schematic's port pins, so the symbol is written from them.
+cells/%.sym: cells/%.sch tools/make_symbol.py
+	$(PYTHON) tools/make_symbol.py $<
+
+# NETLISTS
+# xschem needs its own folder in HOME, and undo in memory when several runs start together.
+build/sim/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd cells && $(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $(notdir $<)
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+build/lvs/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd cells && $(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set lvs_ignore 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $(notdir $<)
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# CONTROL LOGIC
+rtl: build/ctrl/hormac_ctrl_cosim.vvp
+
+build/ctrl/hormac_ctrl_cosim.vvp: rtl/hormac_ctrl.sv rtl/hormac_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s hormac_ctrl_cosim $^
+
+# CHECKS
+check: all
+	$(PYTHON) -m pytest -q tests
+
+stage: all
+	signoff sim signoff/hormac.toml stage --corner tt
+
+signoff: all
+	signoff run signoff/hormac.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+"""Loop gain from double injection, and its stability margins."""
+import numpy as np
+
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Middlebrook's combination of the voltage and current injection ratios, each taken as the return over the
+    injected quantity with the sign that makes a negative loop's ratio positive at DC."""
+    tv, ti = np.asarray(voltage_ratio, complex), np.asarray(current_ratio, complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def margins(frequency, gain):
+    """(phase margin in degrees, gain margin in dB, unity-gain frequency) of a loop gain that is positive at DC.
+    A loop that never crosses -180 degrees above its unity-gain frequency gets an infinite gain margin."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+    if frequency.ndim != 1 or frequency.size < 3 or frequency.shape != gain.shape:
+        raise ValueError("frequency and loop gain must be equal-length sequences")
+    if not np.all(np.diff(frequency) > 0) or not np.all(np.isfinite(gain)):
+        raise ValueError("frequency must rise and the loop gain must be finite")
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase = np.unwrap(np.angle(gain))
+    phase = np.degrees(phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
+    if magnitude_db[0] <= 0:
+        raise ValueError("the loop gain is below 1 at the lowest frequency")
+    down = np.flatnonzero((magnitude_db[:-1] > 0) & (magnitude_db[1:] <= 0))
+    if down.size == 0:
+        raise ValueError("the loop gain never falls below 1 in the swept range")
+    first = down[0]
+    share = magnitude_db[first] / (magnitude_db[first] - magnitude_db[first + 1])
+    log_f = np.log10(frequency)
+    unity = 10 ** (log_f[first] + share * (log_f[first + 1] - log_f[first]))
+    phase_at_unity = phase[first] + share * (phase[first + 1] - phase[first])
+    phase_margin = 180 + phase_at_unity
+    below = np.flatnonzero((phase[:-1] > -180) & (phase[1:] <= -180))
+    if below.size == 0:
+        return phase_margin, np.inf, unity
+    index = below[0]
+    part = (phase[index] + 180) / (phase[index] - phase[index + 1])
+    gain_margin = -(magnitude_db[index] + part * (magnitude_db[index + 1] - magnitude_db[index]))
+    return phase_margin, gain_margin, unity
