@@ -57,3 +57,32 @@ def crossings(time, values, level, rising=True):
     over = (values - level) * (1 if rising else -1)
     index = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
     return time[index] + (time[index + 1] - time[index]) * over[index] / (over[index] - over[index + 1])
+
+
+def read_values(path, needed=()):
+    """{name: value} from lines 'name = number' printed by ngspice; any other non-blank line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, number = line.partition("=")
+        try:
+            values[name.strip()] = float(number)
+        except ValueError:
+            raise WaveError(f"{path}: can't read '{line}'") from None
+        if not equals or not name.strip():
+            raise WaveError(f"{path}: can't read '{line}'")
+    if missing := [name for name in needed if name not in values]:
+        raise WaveError(f"{path} has no value {', '.join(missing)}")
+    return values
+
+
+def check_common_mode(values, targets, tolerance=0.010):
+    """Raise unless every named common-mode level lies within tolerance of its target."""
+    for name, target in targets.items():
+        if abs(values[name] - target) > tolerance:
+            raise WaveError(f"operating point: {name} is {values[name] * 1e3:.1f} mV, more than "
+                            f"{tolerance * 1e3:.0f} mV from {target * 1e3:.0f} mV")

@@ -47,3 +47,25 @@ def test_missing_table_and_missing_vector_fail(tmp_path):
     path.write_text(" time v(a)\n 0 0.5\n")
     with pytest.raises(wavefile.WaveError):
         wavefile.read(path, ["v(b)"])
+
+
+def test_printed_values(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("cm_in = 3.000000e-01\n\ncm_out = 6.05e-01\n")
+    values = wavefile.read_values(path, ["cm_in"])
+    assert values == {"cm_in": pytest.approx(0.3), "cm_out": pytest.approx(0.605)}
+
+
+@pytest.mark.parametrize("text", ["cm_in 0.3\n", "cm_in = abc\n", " = 0.3\n"])
+def test_garbled_printed_values_fail(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(wavefile.WaveError):
+        wavefile.read_values(path)
+
+
+def test_common_mode_check_both_sides():
+    wavefile.check_common_mode({"cm": 0.309}, {"cm": 0.300})
+    for wrong in (0.311, 0.289):
+        with pytest.raises(wavefile.WaveError):
+            wavefile.check_common_mode({"cm": wrong}, {"cm": 0.300})

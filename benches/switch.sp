@@ -1,0 +1,61 @@
+hormac_switch on-resistance and charge injection
+
+vdd vdd 0 {vdd}
+vcmd cmd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+xdrv cmd on on_b vdd 0 hormac_driver
+
+* ON-RESISTANCE
+va a 0 0.6
+vprobe b a 1m
+xron a b on vdd 0 hormac_switch
+
+* INJECTION INTO 0.5 PF
+* The source side sees the 50 ohm of the vcmi and reference pins.
+vl30 l30 0 0.30
+rl30 l30 s30 50
+xi30 s30 h30 on vdd 0 hormac_switch
+cl30 h30 0 0.5p
+vl60 l60 0 0.60
+rl60 l60 s60 50
+xi60 s60 h60 on vdd 0 hormac_switch
+cl60 h60 0 0.5p
+vl85 l85 0 0.85
+rl85 l85 s85 50
+xi85 s85 h85 on vdd 0 hormac_switch
+cl85 h85 0 0.5p
+
+.control
+dc va 0.3 0.85 0.005
+let ron = 1m / abs(i(vprobe))
+let ron_max = vecmax(ron)
+let ron_min = vecmin(ron)
+let level = v(a)
+let index = 0
+let ron_worst_at = 0
+while index < length(ron)
+  if ron[index] >= ron_max
+    let ron_worst_at = level[index]
+  end
+  let index = index + 1
+end
+echo "ron_max_ohm = $&ron_max"
+echo "ron_min_ohm = $&ron_min"
+echo "ron_worst_at_v = $&ron_worst_at"
+
+tran 10p 40n
+meas tran h30_on find v(h30) at=19n
+meas tran h30_off find v(h30) at=35n
+meas tran h60_on find v(h60) at=19n
+meas tran h60_off find v(h60) at=35n
+meas tran h85_on find v(h85) at=19n
+meas tran h85_off find v(h85) at=35n
+let q30 = 0.5e-12 * (h30_off - h30_on) / 1e-15
+let q60 = 0.5e-12 * (h60_off - h60_on) / 1e-15
+let q85 = 0.5e-12 * (h85_off - h85_on) / 1e-15
+let worst = max(abs(q30), max(abs(q60), abs(q85)))
+echo "injection_0v30_fc = $&q30"
+echo "injection_0v60_fc = $&q60"
+echo "injection_0v85_fc = $&q85"
+echo "injection_fc = $&worst"
+.endc
+.end

@@ -1,0 +1,71 @@
+"""Ramp check and power of the whole-stage runs: python3 -m hormac.post.stage SAMPLES."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hormac import power, ramp, wavefile
+
+CONVERSION = 500e-9
+SOURCES = ["vsupply", "vrefp_src", "vrefn_src", "vcm_src", "vcmi_src"]
+SOURCE_NODES = {"vsupply": "v(vdd)", "vrefp_src": 0.85, "vrefn_src": 0.35, "vcm_src": 0.6, "vcmi_src": 0.30}
+
+
+def conversions(table, count):
+    """(sampling instants, amplification ends) of the last `count` whole conversions."""
+    time, supply = table["time"], table["v(vdd)"]
+    level = float(np.median(supply[time > time[-1] / 2])) / 2
+    ends = wavefile.crossings(time, table["v(ph2_ctl)"], level, rising=False)
+    samples = wavefile.crossings(time, table["v(ph1e_ctl)"], level, rising=False)
+    if ends.size < count:
+        raise SystemExit(f"only {ends.size} amplification phases in the record, {count} needed")
+    ends = ends[-count:]
+    instants = []
+    for end in ends:
+        before = samples[(samples < end) & (samples > end - CONVERSION)]
+        if before.size != 1:
+            raise SystemExit(f"no single sampling instant in the conversion that ends at {end:.4g} s")
+        instants.append(before[0])
+    return np.array(instants), ends, level
+
+
+def measure(folder, count):
+    names = ["v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(voutp)", "v(voutn)", "v(ph1e_ctl)", "v(ph2_ctl)",
+             "v(code1)", "v(code0)", "v(vdd)"] + [f"i({name})" for name in SOURCES]
+    table = wavefile.read(Path(folder) / "stage.txt", names)
+    time = table["time"]
+    instants, ends, level = conversions(table, count)
+
+    def at(name, times):
+        return wavefile.sample(time, table[name], times)
+
+    vin = at("v(vinp)", instants) - at("v(vinn)", instants)
+    vref = at("v(vrefp)", ends) - at("v(vrefn)", ends)
+    residue = at("v(voutp)", ends) - at("v(voutn)", ends)
+    codes = 2 * (at("v(code1)", ends) > level) + (at("v(code0)", ends) > level)
+    result = ramp.check(vin, vref, codes, residue)
+
+    sources = []
+    for name in SOURCES:
+        volts = table["v(vdd)"] if name == "vsupply" else np.full_like(time, SOURCE_NODES[name])
+        sources.append((volts, -table[f"i({name})"]))
+    watts = power.average_power(time, sources, ends[0], CONVERSION, count - 1)
+    return result, watts, vin, residue, codes
+
+
+def main():
+    count = int(sys.argv[1])
+    result, watts, vin, residue, codes = measure(os.environ.get("SIGNOFF_DIR", "."), count)
+    for index in np.flatnonzero(result.wrong):
+        print(f"wrong sample {index}: vin {vin[index]*1e3:.2f} mV, code {codes[index]} (ideal {result.ideal_codes[index]}),"
+              f" residue error {result.residue_error[index]*1e3:.3f} mV")
+    print(f"wrong_samples = {result.wrong_samples}")
+    print(f"wrong_decisions = {int(np.count_nonzero(result.wrong_decision))}")
+    print(f"offset_mv = {result.offset * 1e3:.4f}")
+    print(f"residue_error_mv = {np.max(np.abs(result.residue_error)) * 1e3:.4f}")
+    print(f"power_uw = {watts * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()
