@@ -44,8 +44,10 @@ build/ctrl/hormac_ctrl_cosim.vvp: rtl/hormac_ctrl.sv rtl/hormac_ctrl_cosim.sv
 check: all
 	$(PYTHON) -m pytest -q tests
 
+# MAIN JOB: the whole stage converting its ramp at tt, with the datasheet plot
 stage: all
 	signoff sim signoff/hormac.toml stage --corner tt
+	$(PYTHON) -m hormac.plots stage build/signoff/hormac.sim.stage/spec/stage/tt doc/stage_ramp.png
 
 signoff: all
 	signoff run signoff/hormac.toml

@@ -13,7 +13,8 @@ coutb out_b 0 0.1p
 
 * CLOCK RECEIVER
 vrx vdd_rx 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 2n 0.5n 0.5n {period/2-0.5n} {period})
+* Clock edges offset from the driver's: coincident source breakpoints stopped the run with 'timestep too small'.
+vclk clk_src 0 pulse(0 {vdd} 7n 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src clk 50
 xrx clk clk_out vdd_rx 0 hormac_clockrx
 cclk clk_out 0 5f
@@ -62,8 +63,8 @@ let clockrx_rise_ps = clkout_rise / 1p
 let clockrx_fall_ps = clkout_fall / 1p
 
 * supply current over four whole periods
-meas tran drv_avg avg i(vdrv) from=35.25n to=160.25n
-meas tran rx_avg avg i(vrx) from=35.25n to=160.25n
+meas tran drv_avg avg i(vdrv) from=33.25n to=158.25n
+meas tran rx_avg avg i(vrx) from=33.25n to=158.25n
 let driver_idd_ua = -drv_avg / 1u
 let clockrx_idd_ua = -rx_avg / 1u
 

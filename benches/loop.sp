@@ -14,7 +14,7 @@ vcmi_src vcmi_src 0 0.30
 rcmi vcmi_src vcmi 50
 iref_src vdd iref 5u
 rref_shunt vdd iref 10meg
-xbias iref BIASNETS vdd 0 hormac_bias
+xbias iref pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_bias
 
 * HOLD-PHASE SWITCH STATES
 vhigh on 0 {vdd}
@@ -27,8 +27,8 @@ xbootp vinp tap tbp tfp off on vdd 0 hormac_bootstrap
 xbootn vinn tan tbn tfn off on vdd 0 hormac_bootstrap
 xcapp tap tbp tfp xp 0 hormac_caps
 xcapn tan tbn tfn xn 0 hormac_caps
-xsump xp vcmi off vdd 0 hormac_switch
-xsumn xn vcmi off vdd 0 hormac_switch
+xsump xp vcmi off vdd 0 hormac_sumswitch
+xsumn xn vcmi off vdd 0 hormac_sumswitch
 xflipp tfp netp on vdd 0 hormac_switch
 xflipn tfn netn on vdd 0 hormac_switch
 xdacpap tap vrefp on vdd 0 hormac_switch
@@ -51,13 +51,19 @@ xcap_na next_na vcmi cap_cmim w=12.9u l=12.9u m=1
 xcap_nb next_nb vcmi cap_cmim w=12.9u l=12.9u m=1
 
 * AMPLIFIER
-* Its own phase inputs are low, so the SC CMFB refresh capacitors float and the averaged refresh path below
-* holds the output common mode, and the summing nodes reach vcmi only at DC through the inductors.
-xota xn xp otap otan vcm cmc off on off on BIASNETS vdd 0 hormac_ota
+* ph2 is high at the amplifier, so the SC CMFB refresh capacitors sit between the outputs and cmc as in the
+* hold phase. The averaged refresh path (two 5 Mohm halves) sets the output common mode at DC, and the
+* summing nodes reach vcmi only at DC through the inductors.
+xota xn xp otap otan vcm cmc off on on off pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
 lxp xp vcmi 1e9
 lxn xn vcmi 1e9
-ecmfb cmc_avg 0 value={V(refresh) + (V(netp) + V(netn)) / 2 - V(vcm)}
+ecmfb cmc_avg 0 value={V(cmref) + (V(otap) + V(otan)) / 2 - V(vcm)}
 rcmfb cmc cmc_avg 2.5meg
+
+.nodeset v(xp)=0.3 v(xn)=0.3 v(otap)=0.6 v(otan)=0.6 v(cmc)=0.64
+.nodeset v(xota.v1p)=0.54 v(xota.v1n)=0.54 v(xota.v2p)=0.42 v(xota.v2n)=0.42 v(xota.t2)=0.2
+.nodeset v(xota.fp)=0.32 v(xota.fn)=0.32 v(xota.plp)=0.86 v(xota.pln)=0.86 v(xota.cm1)=0.57
+.nodeset v(xota.cm2)=0.39 v(xota.cm2d)=0.7 v(xota.s1)=0.71 v(xota.sf)=0.78 v(xota.ffp)=0.6 v(xota.ffn)=0.6
 
 * LOOP BREAK: AMMETERS, SERIES VOLTAGE AND SHUNT CURRENT INJECTION
 vmeas_p otap jp 0
@@ -74,12 +80,17 @@ set wr_vecnames
 op
 let cm_in = (v(xp) + v(xn)) / 2
 let cm_out = (v(otap) + v(otan)) / 2
+echo "cm_in = $&cm_in" > loop_op.txt
+echo "cm_out = $&cm_out" >> loop_op.txt
 print cm_in cm_out
-wrdata loop_op.txt cm_in cm_out
+
+* VOLTAGE INJECTION
 ac dec 40 1k 2g
 let tv = -(v(jp) - v(jn)) / (v(netp) - v(netn))
 let beta_ac = (v(xp) - v(xn)) / (v(netp) - v(netn))
 wrdata loop_voltage.txt tv beta_ac
+
+* CURRENT INJECTION
 alterparam vinj=0
 alterparam iinj=0.5
 reset

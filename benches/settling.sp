@@ -1,13 +1,12 @@
 HORMAC MDAC settling: full-scale residue steps with 218.75 ns and 875 ns amplification phases
-* The phases come from bench sources through hormac_driver, with the schedule of hormac_ctrl: amplification,
-* one gap period, seven sampling periods (ph1e one period shorter) and one gap. Decisions are A = 1, B = 0, so the
-* residue is 2 Vin, and the input alternates between -0.25 V and +0.25 V differential: residues of -FS and +FS.
-* Six conversions of pre-roll come first, then four judged ones; the long run repeats the same sequence.
+
+.include "../spice/hormac_mdac.spice"
 
 .param tclk=31.25n tamp=218.75n edge=0.2n
 .param tconv={tamp + 9 * tclk}
 .param tstop={10 * tconv + 20n}
 .csparam tstop={tstop}
+.csparam tamp={tamp}
 
 * SUPPLY, REFERENCES AND BIAS
 vsupply vdd 0 {vdd}
@@ -21,63 +20,76 @@ vcmi_src vcmi_src 0 0.30
 rcmi vcmi_src vcmi 50
 iref_src vdd iref 5u
 rref_shunt vdd iref 10meg
-xbias iref BIASNETS vdd 0 hormac_bias
+xbias iref pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_bias
 
 * PHASES
-* Each conversion starts with a sampling phase, so the first amplification follows a whole sample.
+* A conversion is one gap period, seven sampling periods (ph1e one period shorter), one gap and the
+* amplification phase. Six conversions of pre-roll come first, then the four judged ones.
 vph1_src ph1_in 0 pulse(0 {vdd} {tclk} {edge} {edge} {7 * tclk - edge} {tconv})
 vph1e_src ph1e_in 0 pulse(0 {vdd} {tclk} {edge} {edge} {6 * tclk - edge} {tconv})
 vph2_src ph2_in 0 pulse(0 {vdd} {9 * tclk} {edge} {edge} {tamp - edge} {tconv})
-vzero zero 0 0
 xdrvph1 ph1_in ph1 ph1_b vdd 0 hormac_driver
 xdrvph1e ph1e_in ph1e ph1e_b vdd 0 hormac_driver
 xdrvph2 ph2_in ph2 ph2_b vdd 0 hormac_driver
-xdrvzero zero dzero dzero_b vdd 0 hormac_driver
 
-* INPUT THROUGH 100 OHM, CHANGING IN EVERY AMPLIFICATION PHASE
-vinp_src vinp_src 0 pulse(0.475 0.725 {9 * tclk + 20n} 5n 5n {tconv - 5n} {2 * tconv})
-vinn_src vinn_src 0 pulse(0.725 0.475 {9 * tclk + 20n} 5n 5n {tconv - 5n} {2 * tconv})
+* INPUT THROUGH 100 OHM
+* -0.25 V and +0.25 V differential in turn. It steps in the gap at the start of a conversion, after the
+* previous residue has been taken.
+vinp_src vinp_src 0 pulse(0.475 0.725 {tconv + 5n} 5n 5n {tconv - 5n} {2 * tconv})
+vinn_src vinn_src 0 pulse(0.725 0.475 {tconv + 5n} 5n 5n {tconv - 5n} {2 * tconv})
 rinp vinp_src vinp 100
 rinn vinn_src vinn 100
 
-* MDAC, D = 0: halves a to vrefp and halves b to vrefn on the positive side
-xdut vinp vinn vrefp vrefn vcm vcmi voutp voutn ph1 ph1_b ph1e ph2 ph2_b ph2 dzero dzero ph2 BIASNETS vdd 0 hormac_mdac
+* MDAC
+* A = 1, B = 0, so the residue is 2 Vin: -FS and +FS in turn. Halves a go to vrefp and halves b to vrefn on the
+* positive side, and the two unused select lines stay low for the whole run, so they are tied to vss.
+xdut vinp vinn vrefp vrefn vcm vcmi voutp voutn ph1 ph1_b ph1e ph2 ph2_b ph2 0 0 ph2
++ pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_mdac
 
 * NEXT STAGE SAMPLING NETWORK
-* Its halves arrive holding what the next stage's DAC left from the previous residue: -FS leaves the positive side
-* at vrefn and the negative side at vrefp, +FS the reverse.
-veven_src even_in 0 pulse(0 {vdd} {tclk} {edge} {edge} {7 * tclk - edge} {2 * tconv})
-vodd_src odd_in 0 pulse(0 {vdd} {tconv + tclk} {edge} {edge} {7 * tclk - edge} {2 * tconv})
-xdrveven even_in even even_b vdd 0 hormac_driver
-xdrvodd odd_in odd odd_b vdd 0 hormac_driver
-xload_pa voutp next_pa ph2 vdd 0 hormac_switch
-xload_pb voutp next_pb ph2 vdd 0 hormac_switch
-xload_na voutn next_na ph2 vdd 0 hormac_switch
-xload_nb voutn next_nb ph2 vdd 0 hormac_switch
-xpre_pa_p next_pa vrefp even vdd 0 hormac_switch
-xpre_pb_p next_pb vrefp even vdd 0 hormac_switch
-xpre_na_n next_na vrefn even vdd 0 hormac_switch
-xpre_nb_n next_nb vrefn even vdd 0 hormac_switch
-xpre_pa_n next_pa vrefn odd vdd 0 hormac_switch
-xpre_pb_n next_pb vrefn odd vdd 0 hormac_switch
-xpre_na_p next_na vrefp odd vdd 0 hormac_switch
-xpre_nb_p next_nb vrefp odd vdd 0 hormac_switch
-xcap_pa next_pa vcmi cap_cmim w=12.9u l=12.9u m=1
-xcap_pb next_pb vcmi cap_cmim w=12.9u l=12.9u m=1
-xcap_na next_na vcmi cap_cmim w=12.9u l=12.9u m=1
-xcap_nb next_nb vcmi cap_cmim w=12.9u l=12.9u m=1
+* Its halves connect during ph2 and are set by the next stage's DAC during its own amplification, our ph1.
+* A -FS residue leaves the positive side at vrefn and the negative side at vrefp, +FS the reverse, so both
+* halves of a side always hold the same level and each side is one branch with m=2. The next stage's
+* references come through 50 ohm and step with the input.
+vnextp_src nextp_src 0 pulse(0.85 0.35 {tconv + 5n} 5n 5n {tconv - 5n} {2 * tconv})
+vnextn_src nextn_src 0 pulse(0.35 0.85 {tconv + 5n} 5n 5n {tconv - 5n} {2 * tconv})
+rnextp nextp_src nextp_ref 50
+rnextn nextn_src nextn_ref 50
+xloadp voutp nextp ph2 vdd 0 hormac_switch m=2
+xloadn voutn nextn ph2 vdd 0 hormac_switch m=2
+xpresetp nextp nextp_ref ph1 vdd 0 hormac_switch m=2
+xpresetn nextn nextn_ref ph1 vdd 0 hormac_switch m=2
+xcapp nextp vcmi cap_cmim w=12.9u l=12.9u m=2
+xcapn nextn vcmi cap_cmim w=12.9u l=12.9u m=2
+
+* START
+* The SC CMFB has no DC path, so the operating point would leave its sense capacitors with any charge and the
+* pre-roll would spend itself on the output common mode. The run starts from the balanced state instead:
+* summing nodes at vcmi, outputs at vcm, and cmc a stage-3 source VSG (0.56 V at tt) below vdd. The plates
+* that float in the first gap start at their common-mode levels, which the first ph1 overwrites anyway, so
+* that the operating point converges without ngspice's transient fallback.
+.ic v(xdut.xp)=0.30 v(xdut.xn)=0.30 v(voutp)=0.6 v(voutn)=0.6 v(xdut.cmc)={vdd - 0.56}
+.ic v(xdut.tap)=0.6 v(xdut.tbp)=0.6 v(xdut.tfp)=0.6 v(xdut.tan)=0.6 v(xdut.tbn)=0.6 v(xdut.tfn)=0.6
+.ic v(nextp)=0.85 v(nextn)=0.35
 
 .control
+* SHORT RUN
+* A 10 ns maximum step keeps the residues within 2 uV of those with a 1 ns one.
 set wr_singlescale
 set wr_vecnames
-option interp
-save v(voutp) v(voutn) v(ph2_in) FOLDNODES
-tran 0.25n $&tstop 0 0.25n
-wrdata settling_short.txt v(voutp) v(voutn) v(ph2_in) FOLDNODES
+save v(voutp) v(voutn) v(ph2_in) v(xdut.xota.fp) v(xdut.xota.fn)
+echo "short run: tamp $&tamp s, tstop $&tstop s"
+tran 0.5n $&tstop 0 10n
+wrdata settling_short.txt v(voutp) v(voutn) v(ph2_in) v(xdut.xota.fp) v(xdut.xota.fn)
+rusage time traniter accept rejected
+
+* LONG RUN, THE SAME SEQUENCE WITH TAMP = 875 NS
+* alterparam takes effect at reset, which re-evaluates every dependent parameter, tstop included.
 alterparam tamp=875n
 reset
-let tstop_long = tstop + 10 * (875n - 218.75n)
-tran 0.25n $&tstop_long 0 0.25n
-wrdata settling_long.txt v(voutp) v(voutn) v(ph2_in) FOLDNODES
+echo "long run: tamp $&tamp s, tstop $&tstop s"
+tran 0.5n $&tstop 0 10n
+wrdata settling_long.txt v(voutp) v(voutn) v(ph2_in) v(xdut.xota.fp) v(xdut.xota.fn)
+rusage time traniter accept rejected
 .endc
 .end

@@ -1,10 +1,13 @@
 HORMAC whole stage over mismatch: a short ramp of 12 samples around the thresholds and the ends
 .include "include/stage_rig.spice"
 
+* The whole stage is hundreds of PSP devices; a 2 ns step ceiling and reltol 1e-3 keep a run within minutes.
+.options method=gear reltol=1e-3
+
 * TIMING
-* As in the stage bench: conversion k samples at 1.21875 us + k * 500 ns, six conversions before the ramp.
+* As in the stage bench: conversion k samples at 1.21875 us + k * 500 ns, two conversions before the ramp.
 * Each input step is taken 20 ns after a sampling instant, so it settles during the following gap and sampling phase.
-.param tsample0=1.21875u tconv=500n warmup=6 samples=12
+.param tsample0=1.21875u tconv=500n warmup=2 samples=12
 .param tstop={tsample0 + (warmup + samples - 1) * tconv + 281.25n + 20n}
 .csparam tstop={tstop}
 
@@ -46,7 +49,7 @@ set wr_vecnames
 option interp
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(ph1e_ctl) v(ph2_ctl) v(code1) v(code0) v(vdd)
 + i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src) i(vcmi_src)
-tran 0.5n $&tstop 0 0.5n
+tran 0.5n $&tstop 0 2n
 wrdata stage.txt v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(ph1e_ctl) v(ph2_ctl) v(code1) v(code0)
 + v(vdd) i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src) i(vcmi_src)
 .endc

@@ -1,6 +1,9 @@
 HORMAC start-up: output common mode from a 1 us supply ramp over 20 sample periods
 .include "include/stage_rig.spice"
 
+* The whole stage is hundreds of PSP devices; a 2 ns step ceiling and reltol 1e-3 keep a run within minutes.
+.options method=gear reltol=1e-3
+
 * SUPPLY AND RESET
 * Periods are counted from the start of the ramp at t = 0; the twentieth ends at 10 us.
 vsupply vdd 0 pwl(0 0 1u {vdd})
@@ -15,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save v(voutp) v(voutn) v(ph2_ctl) v(vdd)
-tran 0.5n 10.05u 0 0.5n
+tran 0.5n 10.05u 0 2n
 wrdata startup.txt v(voutp) v(voutn) v(ph2_ctl) v(vdd)
 .endc
 .end

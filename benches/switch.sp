@@ -1,4 +1,4 @@
-hormac_switch on-resistance and charge injection
+hormac_switch and hormac_sumswitch on-resistance and charge injection
 
 vdd vdd 0 {vdd}
 vcmd cmd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
@@ -24,6 +24,17 @@ rl85 l85 s85 50
 xi85 s85 h85 on vdd 0 hormac_switch
 cl85 h85 0 0.5p
 
+* SUMMING-NODE SWITCH AT VCMI, PORT A ON THE HELD SIDE
+* Its own driver keeps the edges of the cases above as they were.
+xdrvs cmd son son_b vdd 0 hormac_driver
+vsa sa 0 0.30
+vsprobe sb sa 1m
+xsron sb sa son vdd 0 hormac_sumswitch
+vls ls 0 0.30
+rls ls ss 50
+xis hs ss son vdd 0 hormac_sumswitch
+cls hs 0 0.5p
+
 .control
 dc va 0.3 0.85 0.005
 let ron = 1m / abs(i(vprobe))
@@ -41,6 +52,9 @@ end
 echo "ron_max_ohm = $&ron_max"
 echo "ron_min_ohm = $&ron_min"
 echo "ron_worst_at_v = $&ron_worst_at"
+let sum_current = i(vsprobe)
+let ron_sum = 1m / abs(sum_current[0])
+echo "ron_sum_ohm = $&ron_sum"
 
 tran 10p 40n
 meas tran h30_on find v(h30) at=19n
@@ -56,6 +70,10 @@ let worst = max(abs(q30), max(abs(q60), abs(q85)))
 echo "injection_0v30_fc = $&q30"
 echo "injection_0v60_fc = $&q60"
 echo "injection_0v85_fc = $&q85"
+meas tran hs_on find v(hs) at=19n
+meas tran hs_off find v(hs) at=35n
+let qsum = 0.5e-12 * (hs_off - hs_on) / 1e-15
 echo "injection_fc = $&worst"
+echo "injection_sum_fc = $&qsum"
 .endc
 .end

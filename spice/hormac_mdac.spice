@@ -1,7 +1,7 @@
 * HORMAC 1.5-bit flip-around MDAC with bottom-plate sampling
 
 .subckt hormac_mdac vinp vinn vrefp vrefn vcm vcmi voutp voutn ph1 ph1_b ph1e ph2 ph2_b dpa dna dpb dnb
-+ BIASNETS vdd vss
++ pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd vss
 
 * INPUT SAMPLING, ONE BOOSTED GATE PER SIDE
 xbootp vinp tap tbp tfp ph1 ph1_b vdd vss hormac_bootstrap
@@ -13,8 +13,8 @@ xcapn tan tbn tfn xn vss hormac_caps
 
 * SUMMING NODES TO VCMI
 * ph1e opens a period before ph1, so this edge is the sampling instant.
-xsump xp vcmi ph1e vdd vss hormac_switch
-xsumn xn vcmi ph1e vdd vss hormac_switch
+xsump xp vcmi ph1e vdd vss hormac_sumswitch
+xsumn xn vcmi ph1e vdd vss hormac_sumswitch
 
 * FLIP-AROUND
 xflipp tfp voutp ph2 vdd vss hormac_switch
@@ -32,5 +32,5 @@ xdacnbn tbn vrefn dpb vdd vss hormac_switch
 
 * AMPLIFIER
 * Cf of the positive side returns from voutp to xp, so xp is the inverting input.
-xota xn xp voutp voutn vcm cmc ph1 ph1_b ph2 ph2_b BIASNETS vdd vss hormac_ota
+xota xn xp voutp voutn vcm cmc ph1 ph1_b ph2 ph2_b pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd vss hormac_ota
 .ends

@@ -26,6 +26,19 @@ def test_three_pole_gain_margin():
     assert gm == pytest.approx(6.0, abs=0.2)
 
 
+def test_dominant_pole_below_the_sweep_is_accepted():
+    # pole at 1 Hz: the phase starts at -90 degrees, and the margin is that of the 10 MHz pole
+    pm, gm, unity = loop.margins(FREQUENCY, two_pole(1e7, 1, 1e7))
+    assert pm == pytest.approx(51.8, abs=0.5)
+
+
+@pytest.mark.parametrize("dc_pole", [1e3, 1])
+def test_positive_loop_is_refused(dc_pole):
+    # the same loops with their sign turned would read about 230 degrees of phase margin
+    with pytest.raises(ValueError):
+        loop.margins(FREQUENCY, -two_pole(1e4 * 1e3 / dc_pole, dc_pole, 1e7))
+
+
 def test_loop_below_unity_at_dc_is_refused():
     with pytest.raises(ValueError):
         loop.margins(FREQUENCY, two_pole(0.5, 1e3, 1e7))

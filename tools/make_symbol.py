@@ -32,14 +32,17 @@ def symbol(name, pins):
         f"T {{@name}} 135 {-height // 2 - 12} 0 0 0.2 0.2 {{}}",
         f"P 4 5 130 {-height // 2} -130 {-height // 2} -130 {height // 2} 130 {height // 2} 130 {-height // 2} {{}}",
     ]
-    for side, group in ((-1, left), (1, right)):
-        for index, (pin, direction) in enumerate(group):
-            y = -height // 2 + 20 + 20 * index
-            x = 150 * side
-            lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir={direction}}}")
-            lines.append(f"L 4 {130 * side} {y} {x} {y} {{}}")
-            anchor = 0 if side < 0 else 1
-            lines.append(f"T {{{pin}}} {125 * side + (10 if side < 0 else 0)} {y - 4} 0 {anchor} 0.2 0.2 {{}}")
+    # Pins are written in the schematic's order, which xschem takes as the port order.
+    for pin, direction in pins:
+        group = left if direction == "in" else right
+        side = -1 if direction == "in" else 1
+        index = group.index((pin, direction))
+        y = -height // 2 + 20 + 20 * index
+        x = 150 * side
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir={direction}}}")
+        lines.append(f"L 4 {130 * side} {y} {x} {y} {{}}")
+        anchor = 0 if side < 0 else 1
+        lines.append(f"T {{{pin}}} {125 * side + (10 if side < 0 else 0)} {y - 4} 0 {anchor} 0.2 0.2 {{}}")
     return "\n".join(lines) + "\n"
 
 

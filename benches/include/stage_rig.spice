@@ -1,6 +1,7 @@
 * Whole-stage rig: bench sources through their source impedances, hormac_ctrl in co-simulation, next-stage load.
-* The deck that includes it sets tstep-independent parameters vin_p and vin_n (nodes vinp_src, vinn_src),
-* and the supply source vsupply on node vdd.
+* The deck that includes it drives the nodes vinp_src, vinn_src and rst_n, and the supply vsupply on node vdd.
+
+.include "../../spice/hormac.spice"
 
 * REFERENCES THROUGH 50 OHM
 vrefp_src vrefp_src 0 0.85

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {generated from hormac_bootstrap.sch by tools/make_symbol.py} -130 90 0 0 0.15 0.15 {}
+T {@symname} -60 -6 0 0 0.3 0.3 {}
+T {@name} 135 -92 0 0 0.2 0.2 {}
+P 4 5 130 -80 -130 -80 -130 80 130 80 130 -80 {}
+B 5 -152.5 -62.5 -147.5 -57.5 {name=vin dir=in}
+L 4 -130 -60 -150 -60 {}
+T {vin} -115 -64 0 0 0.2 0.2 {}
+B 5 147.5 -62.5 152.5 -57.5 {name=ta dir=inout}
+L 4 130 -60 150 -60 {}
+T {ta} 125 -64 0 1 0.2 0.2 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=tb dir=inout}
+L 4 130 -40 150 -40 {}
+T {tb} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=tf dir=inout}
+L 4 130 -20 150 -20 {}
+T {tf} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=on dir=inout}
+L 4 130 0 150 0 {}
+T {on} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=on_b dir=inout}
+L 4 130 20 150 20 {}
+T {on_b} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=vdd dir=inout}
+L 4 130 40 150 40 {}
+T {vdd} 125 36 0 1 0.2 0.2 {}
+B 5 147.5 57.5 152.5 62.5 {name=vss dir=inout}
+L 4 130 60 150 60 {}
+T {vss} 125 56 0 1 0.2 0.2 {}

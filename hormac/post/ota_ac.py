@@ -1,0 +1,75 @@
+"""Open-loop gain, unity-gain frequency and fitted poles and zeros of hormac_ota."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hormac import polezero
+
+INPUT_CM = 0.30
+OUTPUT_CM = 0.60
+CM_TOLERANCE = 0.010
+FIT_LIMIT_HZ = 3e9
+NO_ZERO_RATIO = 1e3
+
+
+def read_response(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4 or len(data) < 20 or not np.allclose(data[:, 0], data[:, 2]):
+        raise ValueError(f"{path} does not hold frequency, real and imaginary columns")
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+def read_common_mode(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (1, 4) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} does not hold one row of input and output common mode")
+    return data[0, 1], data[0, 3]
+
+
+def summarize(freq, response):
+    """Figures of an open-loop response: DC gain, unity-gain frequency and the right-half-plane zero ratio."""
+    ugf = polezero.unity_gain_frequency(freq, response)
+    band = freq <= FIT_LIMIT_HZ
+    result = polezero.fit(freq[band], response[band])
+    zeros = [z for z in result["zeros_hz"] if abs(z) >= freq[0]]
+    poles = [p for p in result["poles_hz"] if abs(p) >= freq[0]]
+    rhp = polezero.lowest_rhp_zero(zeros, FIT_LIMIT_HZ)
+    return {"gain_db": 20 * np.log10(abs(response[0])), "ugf_hz": ugf, "rhp_zero_hz": rhp,
+            "rhp_zero_ratio": abs(rhp) / ugf if rhp is not None else NO_ZERO_RATIO,
+            "poles_hz": poles, "zeros_hz": zeros, "order": result["order"], "error": result["error"]}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        input_cm, output_cm = read_common_mode(folder / "ota_ac_op.txt")
+        freq, response = read_response(folder / "ota_ac.txt")
+        figures = summarize(freq, response)
+    except (OSError, ValueError, polezero.FitError) as error:
+        print(f"ota_ac post failed: {error}")
+        return 1
+
+    print(f"input_cm_error_mv = {1000 * (input_cm - INPUT_CM):.2f}")
+    print(f"output_cm_error_mv = {1000 * (output_cm - OUTPUT_CM):.2f}")
+    print(f"gain_db = {figures['gain_db']:.2f}")
+    print(f"ugf_mhz = {figures['ugf_hz'] / 1e6:.3f}")
+    print(f"rhp_zero_ratio = {figures['rhp_zero_ratio']:.2f}")
+    if figures["rhp_zero_hz"] is None:
+        print(f"no right-half-plane zero below {FIT_LIMIT_HZ / 1e9:g} GHz; ratio printed as {NO_ZERO_RATIO:g}")
+    print(f"fit of order {figures['order']} up to {FIT_LIMIT_HZ / 1e9:g} GHz, worst relative error {figures['error']:.2e}")
+    for kind in ("poles", "zeros"):
+        for value in figures[f"{kind}_hz"]:
+            print(f"{kind[:-1]} {value.real / 1e6:+.4g} {value.imag / 1e6:+.4g}j MHz")
+
+    off = [name for name, value, target in (("input", input_cm, INPUT_CM), ("output", output_cm, OUTPUT_CM))
+           if abs(value - target) > CM_TOLERANCE]
+    if off:
+        print(f"operating point rejected: {' and '.join(off)} common mode more than {1000 * CM_TOLERANCE:g} mV off")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
