@@ -23,7 +23,6 @@ vinn_src vinn_src 0 pwl(0 0.85 {tfirst} 0.85 {tlast} 0.35)
 .control
 set wr_singlescale
 set wr_vecnames
-option interp
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(ph1e_ctl) v(ph2_ctl) v(code1) v(code0) v(vdd)
 + i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src) i(vcmi_src)
 tran 0.5n $&tstop 0 2n

@@ -16,7 +16,6 @@ vinn_src vinn_src 0 0.55
 .control
 set wr_singlescale
 set wr_vecnames
-option interp
 save v(voutp) v(voutn) v(ph2_ctl) v(vdd)
 tran 0.5n 10.05u 0 2n
 wrdata startup.txt v(voutp) v(voutn) v(ph2_ctl) v(vdd)

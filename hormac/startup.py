@@ -1,14 +1,12 @@
 """Start-up time of the output common mode, counted in sample periods from the start of the supply ramp."""
-import math
-
 import numpy as np
 
 WINDOW = 0.005
 
 
 def settle_periods(end_times, levels, ramp_start, period, reference_periods=(16, 20)):
-    """Periods from the ramp's start until the output CM at the end of every later amplification stays within 5 mV
-    of its mean over the reference periods (counted from 1 at the ramp's start)."""
+    """Time from the ramp's start, in sample periods, to the first amplification end from which the output CM stays
+    within 5 mV of its mean over the reference periods (periods counted from 1 at the ramp's start)."""
     end_times, levels = np.asarray(end_times, float), np.asarray(levels, float)
     if end_times.shape != levels.shape or end_times.ndim != 1 or end_times.size == 0:
         raise ValueError("one CM level is needed for each amplification end")
@@ -21,8 +19,7 @@ def settle_periods(end_times, levels, ramp_start, period, reference_periods=(16,
         raise ValueError(f"no amplification ends in periods {first} to {last}")
     settled = np.abs(levels - reference.mean()) <= WINDOW
     outside = np.flatnonzero(~settled)
-    if outside.size == 0:
-        return int(numbers[0])
-    if outside[-1] == levels.size - 1:
+    if outside.size and outside[-1] == levels.size - 1:
         raise ValueError("the output CM is still outside the window at the last period")
-    return int(numbers[outside[-1] + 1])
+    first_settled = 0 if outside.size == 0 else outside[-1] + 1
+    return float((end_times[first_settled] - ramp_start) / period)

@@ -8,6 +8,10 @@ import numpy as np
 from hormac import power, ramp, wavefile
 
 CONVERSION = 500e-9
+# The switches open a driver delay after the bridged control edges, and the comparators kick the input pins at the
+# sampling edge, so each level is read just before its edge.
+BEFORE_SAMPLING = 0.5e-9
+BEFORE_END = 1e-9
 SOURCES = ["vsupply", "vrefp_src", "vrefn_src", "vcm_src", "vcmi_src"]
 SOURCE_NODES = {"vsupply": "v(vdd)", "vrefp_src": 0.85, "vrefn_src": 0.35, "vcm_src": 0.6, "vcmi_src": 0.30}
 
@@ -40,9 +44,10 @@ def measure(folder, count):
     def at(name, times):
         return wavefile.sample(time, table[name], times)
 
-    vin = at("v(vinp)", instants) - at("v(vinn)", instants)
-    vref = at("v(vrefp)", ends) - at("v(vrefn)", ends)
-    residue = at("v(voutp)", ends) - at("v(voutn)", ends)
+    sampled, settled = instants - BEFORE_SAMPLING, ends - BEFORE_END
+    vin = at("v(vinp)", sampled) - at("v(vinn)", sampled)
+    vref = at("v(vrefp)", settled) - at("v(vrefn)", settled)
+    residue = at("v(voutp)", settled) - at("v(voutn)", settled)
     codes = 2 * (at("v(code1)", ends) > level) + (at("v(code0)", ends) > level)
     result = ramp.check(vin, vref, codes, residue)
 

@@ -17,7 +17,7 @@ def main():
     common = (wavefile.sample(time, table["v(voutp)"], ends) + wavefile.sample(time, table["v(voutn)"], ends)) / 2
     for end, value in zip(ends, common):
         print(f"period ending {end * 1e6:.3f} us: output CM {value * 1e3:.2f} mV")
-    print(f"cm_settle_periods = {startup.settle_periods(ends, common, 0.0, CONVERSION)}")
+    print(f"cm_settle_periods = {startup.settle_periods(ends, common, 0.0, CONVERSION):.3f}")
     print(f"cm_final_mv = {np.mean(common[-5:]) * 1e3:.2f}")
 
 
