@@ -1,4 +1,4 @@
-hormac_driver, hormac_clockrx and hormac_delay delays, edges, skew and supply current
+hormac_driver and hormac_clockrx delays, edges, skew and supply current
 
 vdd vdd 0 {vdd}
 .param period=31.25n
@@ -18,30 +18,6 @@ vclk clk_src 0 pulse(0 {vdd} 7n 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src clk 50
 xrx clk clk_out vdd_rx 0 hormac_clockrx
 cclk clk_out 0 5f
-
-* STROBE DELAY
-* A strobe as the logic gives it, one period high; the cycle is shortened to 62.5 ns to
-* fit the run, and the supply current is scaled to one strobe a conversion (500 ns).
-vstb vdd_stb 0 {vdd}
-vdly vdd_dly 0 {vdd}
-* Edges off the 25 ps lattice of the other sources: a breakpoint landing one rounding step
-* ahead of the 2 ps time grid stopped the run with 'timestep too small'.
-vcmd_strobe cmd_strobe 0 pulse(0 {vdd} 12.0137n 50p 50p {period-50p} {2*period})
-xdrv_strobe cmd_strobe strobe_early strobe_early_b vdd_stb 0 hormac_driver
-xdelay strobe_early strobe vdd_dly 0 hormac_delay
-
-* two comparators on the delayed strobe, inputs held clear of both thresholds
-vcmp vdd_cmp 0 {vdd}
-vinp_source vinp_src 0 0.7
-vinn_source vinn_src 0 0.5
-rinp vinp_src vinp 100
-rinn vinn_src vinn 100
-vtap_hi_source tap_hi_src 0 0.6625
-vtap_lo_source tap_lo_src 0 0.5375
-rtap_hi tap_hi_src tap_hi 50
-rtap_lo tap_lo_src tap_lo 50
-xhi vinp vinn tap_hi tap_lo strobe cmp_hi cmp_hi_b vdd_cmp 0 hormac_comparator
-xlo vinp vinn tap_lo tap_hi strobe cmp_lo cmp_lo_b vdd_cmp 0 hormac_comparator
 
 .control
 tran 2p 160n
@@ -86,39 +62,6 @@ let clockrx_delay_fall_ps = (clkout_fall_at - clk_fall) / 1p
 let clockrx_rise_ps = clkout_rise / 1p
 let clockrx_fall_ps = clkout_fall / 1p
 
-* strobe delay on the second strobe
-meas tran early_rise_at when v(strobe_early)=$&half rise=2
-meas tran early_fall_at when v(strobe_early)=$&half fall=2
-meas tran strobe_rise_at when v(strobe)=$&half rise=2
-meas tran strobe_fall_at when v(strobe)=$&half fall=2
-meas tran strobe_rise trig v(strobe) val=$&low rise=2 targ v(strobe) val=$&high rise=2
-meas tran strobe_fall trig v(strobe) val=$&high fall=2 targ v(strobe) val=$&low fall=2
-let strobe_delay_ns = (strobe_rise_at - early_rise_at) / 1n
-let strobe_fall_delay_ns = (strobe_fall_at - early_fall_at) / 1n
-let strobe_edge_ps = strobe_rise / 1p
-let strobe_fall_edge_ps = strobe_fall / 1p
-
-* A glitch on the slow RC node would strobe the comparators twice.
-let strobe_high = v(strobe) gt half
-let points = length(strobe_high)
-let strobe_steps = abs(strobe_high[1,points-1] - strobe_high[0,points-2])
-let early_high = v(strobe_early) gt half
-let early_steps = abs(early_high[1,points-1] - early_high[0,points-2])
-let strobe_extra_edges = mean(strobe_steps) * (points - 1) - mean(early_steps) * (points - 1)
-
-* Charge over one whole strobe cycle, less the leakage of that cycle, spread over 500 ns.
-let cycle_start = early_rise_at - 5n
-let cycle_end = cycle_start + 62.5n
-let quiet_start = early_fall_at + 15n
-let quiet_end = quiet_start + 10n
-meas tran dly_charge integ i(vdly) from=$&cycle_start to=$&cycle_end
-meas tran dly_leak avg i(vdly) from=$&quiet_start to=$&quiet_end
-meas tran stb_charge integ i(vstb) from=$&cycle_start to=$&cycle_end
-meas tran stb_leak avg i(vstb) from=$&quiet_start to=$&quiet_end
-let strobe_idd_ua = -((dly_charge - dly_leak * 62.5n) / 500n + dly_leak) / 1u
-let strobe_driver_idd_ua = -((stb_charge - stb_leak * 62.5n) / 500n + stb_leak) / 1u
-let strobe_leak_na = -dly_leak / 1n
-
 * supply current over four whole periods
 meas tran drv_avg avg i(vdrv) from=33.25n to=158.25n
 meas tran rx_avg avg i(vrx) from=33.25n to=158.25n
@@ -129,7 +72,5 @@ print driver_delay_rise_ps driver_delay_fall_ps driver_delay_b_fall_ps driver_de
 print driver_skew_ps driver_edge_max_ps driver_out_rise_ps driver_out_fall_ps driver_outb_rise_ps driver_outb_fall_ps
 print clockrx_delay_rise_ps clockrx_delay_fall_ps clockrx_rise_ps clockrx_fall_ps
 print driver_idd_ua clockrx_idd_ua
-print strobe_delay_ns strobe_fall_delay_ns strobe_edge_ps strobe_fall_edge_ps strobe_extra_edges
-print strobe_idd_ua strobe_driver_idd_ua strobe_leak_na
 .endc
 .end

@@ -28,6 +28,14 @@ vstimn stimn 0 dc 0 ac 0.5 180
 cstimp stimp inp 1
 cstimn stimn inn 1
 
+* REFRESH CAPACITOR PLATES
+* With ph1 and ph2 both low, both plates of each refresh capacitor hang on off transmission gates. At -40 C their leakage is too
+* small to define the plates, and the operating point fails. 1 Gohm from each plate to its ph1 level fixes them at DC.
+rplatep xota.crp vcm 1g
+rplaten xota.crn vcm 1g
+rplatepb xota.crpb cmref 1g
+rplatenb xota.crnb cmref 1g
+
 * AVERAGED REFRESH
 erefp refp 0 vol='v(cmref) + v(outp) - v(vcm)'
 erefn refn 0 vol='v(cmref) + v(outn) - v(vcm)'

@@ -1,7 +1,7 @@
 HORMAC whole stage: power-up, then a slow differential ramp of 32 samples over the full scale
 .include "include/stage_rig.spice"
 
-* The whole stage is hundreds of PSP devices; a 2 ns step ceiling and reltol 1e-3 keep a run within minutes.
+* The whole stage is hundreds of PSP devices; a 5 ns step ceiling and reltol 1e-3 keep a run within minutes.
 .options method=gear reltol=1e-3
 
 * TIMING
@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(ph1e_ctl) v(ph2_ctl) v(code1) v(code0) v(vdd)
 + i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src) i(vcmi_src)
-tran 0.5n $&tstop 0 2n
+tran 0.5n $&tstop 0 5n
 wrdata stage.txt v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(ph1e_ctl) v(ph2_ctl) v(code1) v(code0)
 + v(vdd) i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src) i(vcmi_src)
 .endc

@@ -1,7 +1,7 @@
 HORMAC start-up: output common mode from a 1 us supply ramp over 20 sample periods
 .include "include/stage_rig.spice"
 
-* The whole stage is hundreds of PSP devices; a 2 ns step ceiling and reltol 1e-3 keep a run within minutes.
+* The whole stage is hundreds of PSP devices; a 5 ns step ceiling and reltol 1e-3 keep a run within minutes.
 .options method=gear reltol=1e-3
 
 * SUPPLY AND RESET
@@ -17,7 +17,7 @@ vinn_src vinn_src 0 0.55
 set wr_singlescale
 set wr_vecnames
 save v(voutp) v(voutn) v(ph2_ctl) v(vdd)
-tran 0.5n 10.05u 0 2n
+tran 0.5n 10.05u 0 5n
 wrdata startup.txt v(voutp) v(voutn) v(ph2_ctl) v(vdd)
 .endc
 .end

@@ -279,13 +279,13 @@ C {lab_pin.sym} 1200 1070 0 0 {name=l163 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 1130 0 0 {name=l164 sig_type=std_logic lab=zn}
 T {moves the right-half-plane zero} 1240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MR3P l=0.5u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1070 0 0 {name=l165 sig_type=std_logic lab=cm2d}
+C {lab_pin.sym} 1520 1070 0 0 {name=l165 sig_type=std_logic lab=cm2r}
 C {lab_pin.sym} 1480 1100 0 0 {name=l166 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1520 1130 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1100 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {1/11 replica of M3P} 1540 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MR3N l=0.5u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1070 0 0 {name=l169 sig_type=std_logic lab=cm2d}
+C {lab_pin.sym} 1820 1070 0 0 {name=l169 sig_type=std_logic lab=cm2r}
 C {lab_pin.sym} 1780 1100 0 0 {name=l170 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1820 1130 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1100 0 0 {name=l172 sig_type=std_logic lab=vss}
@@ -295,13 +295,13 @@ C {lab_pin.sym} 2120 1130 0 0 {name=l173 sig_type=std_logic lab=cm2d}
 C {lab_pin.sym} 2080 1100 0 0 {name=l174 sig_type=std_logic lab=cm2d}
 C {lab_pin.sym} 2120 1070 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1100 0 0 {name=l176 sig_type=std_logic lab=vdd}
-T {5 uA replica sum} 2140 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP2M l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica sum, 4.4 uA} 2140 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP2M l=1u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 0 {name=l177 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} -20 1320 0 0 {name=l178 sig_type=std_logic lab=cm2d}
 C {lab_pin.sym} 20 1290 0 0 {name=l179 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1320 0 0 {name=l180 sig_type=std_logic lab=vdd}
-T {1:1} 40 1360 0 0 0.2 0.2 {}
+T {9:8, cancels the replica's lower VDS} 40 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MN2D l=1u w=1.48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1290 0 0 {name=l181 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 280 1320 0 0 {name=l182 sig_type=std_logic lab=cm2}
@@ -595,3 +595,12 @@ C {lab_pin.sym} 900 3330 0 0 {name=l378 sig_type=std_logic lab=vss}
 C {capa.sym} 1200 3300 0 0 {name=CW48 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1200 3270 0 0 {name=l379 sig_type=std_logic lab=ph2_b}
 C {lab_pin.sym} 1200 3330 0 0 {name=l380 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3520 0 0 {name=MRC l=0.5u w=5.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3490 0 0 {name=l381 sig_type=std_logic lab=cm2d}
+C {lab_pin.sym} 1480 3520 0 0 {name=l382 sig_type=std_logic lab=ncasc}
+C {lab_pin.sym} 1520 3550 0 0 {name=l383 sig_type=std_logic lab=cm2r}
+C {lab_pin.sym} 1520 3520 0 0 {name=l384 sig_type=std_logic lab=vss}
+T {two fold-cascode fingers, hold the replica drains near the fold node and off vdd} 1540 3560 0 0 0.2 0.2 {}
+C {capa.sym} 1800 3520 0 0 {name=CW49 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1800 3490 0 0 {name=l385 sig_type=std_logic lab=cm2r}
+C {lab_pin.sym} 1800 3550 0 0 {name=l386 sig_type=std_logic lab=vss}

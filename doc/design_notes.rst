@@ -27,6 +27,16 @@ Amplifier and bias
   cascodes that match its VDS, cmref is a full unit finger, ncasc is one fold-cascode finger over rppd, and the fold
   devices are wider. The CM error at 125 C is 7.0 mV and the gain 94.3 dB.
 
+- **Output CM spread over corners.** With the SC CMFB replaced by its averaged path, the output CM sat between
+  -3.3 and +13.2 mV of vcm over the corners, and the small-signal benches rejected their operating point at ff_hot.
+  The stage-3 current per finger differed from the cmref replica's by up to 8 %, because the CMFB2 replicas of the
+  output device had their drains on a PMOS diode that follows vdd while the output sits at 0.6 V, and at L 0.5 um
+  the current depends on VDS. A cascode now holds the replica drains near 0.3 V and the mirror behind it is 9:8; the
+  spread is -2.7 to +4.2 mV.
+- **No operating point in ota_ac at -40 C.** With ph1 and ph2 low, both plates of each refresh capacitor sit on
+  off transmission gates, and at -40 C leakage no longer defines them. The deck ties each plate to its ph1 level
+  through 1 Gohm.
+
 Switches, bootstrap and drivers
 -------------------------------
 
@@ -59,8 +69,14 @@ Whole stage and benches
 
 - **Whole-stage runs too slow.** The first whole-stage run at tt took more than 15 CPU-minutes for 21 us, with
   about 370 PSP devices at 5 ms an iteration. About 80 % of the time points fall on the clock edges, where the clock
-  receiver's fast edges and the co-simulation bridges force picosecond steps. A 2 ns step ceiling, reltol 1e-3 and
+  receiver's fast edges and the co-simulation bridges force picosecond steps. A 5 ns step ceiling, reltol 1e-3 and
   two conversions after reset (instead of six) bring the stage bench to about 18 us of simulated time.
+- **Ramp check reading switching glitches.** The first ramp check read Vin exactly at the ph1e edge, where the
+  comparators' kickback dips the input pins by about 2.6 % for a fraction of a nanosecond, and the residue at the
+  ph2 edge from an output interpolated on a 0.5 ns grid, which caught the opening of the load switches. Every
+  sample read as wrong, by up to 73 mV. The MDAC holds the charge from before the kick: read 0.5 ns ahead of the
+  ph1e edge and 1 ns ahead of the end of ph2, on the simulator's own time points, the residues lie within 0.28 mV
+  of 2 Vin - D Vref at tt.
 - **Trapezoidal ringing.** With method=trap and reltol 1e-3 the whole-stage run rang between -200 V and +100 V at
   the clock edges and every residue was wrong. The whole-stage decks use gear.
 - **Sign of the current-injection ratio.** The first CM loop gains tended to -0.9 at high frequency. The ratio now
