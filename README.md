@@ -21,12 +21,40 @@ in a 218.75 ns window for the next stage.
 
 ## Results
 
-First cut, schematic netlists with junction areas and estimated wire loads, typical corner (tt, 1.20 V, 27 C)
-unless a row says otherwise. Each figure names the run that made it; every run is
-`signoff sim signoff/hormac.toml BENCH --corner tt` on this tree. Corners and mismatch of the whole stage are not
-closed yet; `signoff/pending` lists every row that is not met.
+First cut, on schematic netlists at the five corners of the specification (tt is 1.20 V and 27 C). The whole stage
+converts its ramp correctly at every corner and over mismatch. Two rows are not met yet, noise and start-up at the
+fast corners, and the model, logic and flow rows wait for their parts; `signoff/pending` lists each with its
+reason. The amplifier is not drawn yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst other corner | Status |
+|---|---|---|---|---|
+| dc_gain, open-loop DC gain | at least 80 dB (stretch 90 dB at tt) | 105.3 dB | 85.6 dB (ff_hot) | met |
+| rhp_zero, lowest right-half-plane zero over unity-gain frequency | at least 10 | 25.7 | 12.1 (ss_hot) | met |
+| loop_phase_margin, hold phase | at least 50 deg | 79.5 deg | 66.3 deg (ff_hot) | met |
+| loop_gain_margin, hold phase | at least 8 dB | 23.0 dB | 19.8 dB (ss_cold) | met |
+| cm_phase_margin, worst of three CM loops | at least 50 deg | 65.8 deg | 58.6 deg (ff_cold) | met |
+| cm_gain_margin, worst of three CM loops | at least 8 dB | 14.6 dB | 13.7 dB (ff_cold) | met |
+| settling, against an 875 ns phase | at most 0.25 mV | 0.0003 mV | 0.020 mV (ff_hot) | met |
+| noise, input-referred at 125 C, estimate from .noise | at most 200 uV | 210.0 uV | 222.5 uV (ff) | not met, pending |
+| threshold, 20 mismatch samples a corner | at most 60 mV | 15.6 mV | 16.9 mV | met |
+| function_typical, wrong ramp samples | 0 | 0 of 32 | | met |
+| function_corners, wrong ramp samples | 0 | 0 of 32 | 0 of 32 at every corner | met |
+| function_mismatch, 10 mismatch samples | 0 | 0 in every sample | | met |
+| power, 2 MS/s, references and bias included | at most 360 uW (stretch 200 uW) | 265.1 uW | | met; stretch missed |
+| startup, output CM within 5 mV, periods from the ramp's start | at most 10 | 9.0 | 10.001 (ff_cold, ff_hot) | not met at ff, pending |
+| sndr, model_agreement | 58 dB, 0.5 mV | | | model not built, pending |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | logic bench and flow not built, pending |
+
+Every figure comes from the sign-off run `signoff run -j 8 signoff/hormac.toml` of this tree (report in
+`build/signoff/hormac/report.json`) on the schematic netlists, with junction areas and estimated wire loads;
+nothing here is from an extracted layout or from the model. The noise figure is an estimate from .noise, because
+ngspice has no periodic noise analysis: the sampled noise across the capacitors (106 uV) and the hold-phase output
+noise divided by the stage gain of 2 (181 uV) at tt, with the next stage's own sampling switches (71 uV) left to the next
+stage's budget. The offset fitted over the ramp is under 0.1 mV at every corner and between -9.4 mV and +6.4 mV
+over the mismatch samples. The planted fault that crosses the feed-forward drains
+(`tests/faults/crossed_feedforward.patch`) fails loop_phase_margin in the same run's fault check.
+
+![Residue of the whole stage over its ramp at tt](doc/stage_ramp.png)
 
 ## Getting started
 
