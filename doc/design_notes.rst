@@ -25,7 +25,7 @@ Amplifier and bias
   that sat near its triode edge, while the cmref replica was a narrow mirror drifting the other way; ncasc came from
   a long weak diode whose VGS rose 95 mV with temperature. The fixed stage-2 tail now copies a pbias current through
   cascodes that match its VDS, cmref is a full unit finger, ncasc is one fold-cascode finger over rppd, and the fold
-  devices are wider. The CM error at 125 C is 7.0 mV and the gain 94.3 dB.
+  devices are wider. At tt and 125 C ota_ac now gives 94.5 dB and a CM error of 3.5 mV.
 
 - **Output CM spread over corners.** With the SC CMFB replaced by its averaged path, the output CM sat between
   -3.3 and +13.2 mV of vcm over the corners, and the small-signal benches rejected their operating point at ff_hot.
@@ -49,7 +49,7 @@ Switches, bootstrap and drivers
 - **Summing-node leakage.** The summing node was first tied to vcmi by a transmission gate. Its PMOS cannot conduct
   at 0.30 V, but its drain junction to an n-well at vdd leaked about 2 nA into the floating summing node at 125 C,
   which .noise integrates from 1 kHz to 173 uV. The summing switch is now hormac_sumswitch, an NMOS with a
-  half-size dummy: 886 ohm at ss_cold (scratch deck) and under 0.2 fC of injection.
+  half-size dummy: 448 ohm and 0.03 fC of injection at tt (switch bench, ron_sum_ohm and injection_sum_fc).
 - **Bootstrapped gate at 1.17 V in the noise deck.** An operating point does not keep the boost capacitor's charge.
   The noise deck charges each boost capacitor through a DC-only inductor path.
 - **Coincident breakpoints.** The driver bench stopped with 'timestep too small' where the clock and the driver's
