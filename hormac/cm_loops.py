@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hormac import loop
+
 # loop name: (control net, instances whose pins on it are the loop's loads)
 LOOPS = {
     "cmfb1": ("cm1", ["XMPIP", "XMPIN"]),
@@ -80,50 +82,13 @@ def probe_lines(loop, net, load_net):
 
 
 def loop_gain(driver_v, load_v, probe_i):
-    """T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """Loop gain from the probe of one split net.
 
     driver_v, load_v: node voltages with the voltage injection on; probe_i: current through the series source
     (from the load side to the driver side) with a unit current injected into the load side.
     """
     driver_v, load_v, probe_i = (np.asarray(x, complex) for x in (driver_v, load_v, probe_i))
-    tv = -driver_v / load_v
-    ti = probe_i / (1 - probe_i)
-    return (tv * ti - 1) / (tv + ti + 2)
-
-
-def margins(freq, gain, no_crossing_db=60.0):
-    """Phase margin (deg), gain margin (dB) and unity-gain frequency of a negative-feedback loop gain T(f).
-
-    T(f) is taken positive at the lowest frequency. A loop whose |T| never reaches 1 gets a phase margin of 180,
-    and a phase that never reaches -180 in the band gets a gain margin of no_crossing_db.
-    """
-    freq = np.asarray(freq, float)
-    gain = np.asarray(gain, complex)
-    if len(freq) < 3 or freq.shape != gain.shape or not np.all(np.isfinite(gain)) or np.any(np.diff(freq) <= 0):
-        raise ValueError("loop gain must be finite on rising frequencies")
-    if gain[0].real <= 0:
-        raise ValueError("loop gain is not positive at the lowest frequency, so the loop is not a negative feedback")
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    magnitude = np.abs(gain)
-
-    ugf = None
-    pm = 180.0
-    cross = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if magnitude[0] >= 1 and len(cross):
-        i = cross[0]
-        x = np.log(magnitude[i:i + 2])
-        share = x[0] / (x[0] - x[1])
-        ugf = float(np.exp(np.log(freq[i]) + share * np.log(freq[i + 1] / freq[i])))
-        pm = 180 + float(phase[i] + share * (phase[i + 1] - phase[i]))
-
-    gm = no_crossing_db
-    down = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
-    if len(down):
-        i = down[0]
-        share = (phase[i] + 180) / (phase[i] - phase[i + 1])
-        level = np.log(magnitude[i]) + share * np.log(magnitude[i + 1] / magnitude[i])
-        gm = float(-20 * level / np.log(10))
-    return pm, gm, ugf
+    return loop.loop_gain(-driver_v / load_v, probe_i / (1 - probe_i))
 
 
 def worst(results):

@@ -22,28 +22,6 @@ def test_double_injection_recovers_loaded_loop_gain():
     assert np.allclose(gain, g / (yd + yl), rtol=1e-9)
 
 
-def test_margins_of_two_pole_loop():
-    gain = 1000 / ((1 + S / (2 * np.pi * 1e3)) * (1 + S / (2 * np.pi * 1e6)))
-    pm, gm, ugf = cm_loops.margins(FREQ, gain)
-    # crossing of 1e3 / ((f/1e3) sqrt(1 + (f/1e6)^2)) = 1 lies at 786 kHz
-    assert ugf == pytest.approx(786.2e3, rel=5e-3)
-    assert pm == pytest.approx(180 - 90 - np.degrees(np.arctan(786.2e3 / 1e6)), abs=0.3)
-    assert gm == 60.0
-
-
-def test_gain_margin_of_three_pole_loop():
-    gain = 100 / (1 + S / (2 * np.pi * 1e6)) ** 3
-    pm, gm, _ = cm_loops.margins(FREQ, gain)
-    # phase -180 at sqrt(3) MHz, where |T| = 100 / 8
-    assert gm == pytest.approx(-20 * np.log10(100 / 8), abs=0.05)
-    assert pm < 0
-
-
-def test_positive_feedback_is_rejected():
-    with pytest.raises(ValueError):
-        cm_loops.margins(FREQ, -10 / (1 + S / 1e6))
-
-
 def test_worst_in_both_orders():
     a = {"cmfb1": (60.0, 20.0, 1e6), "sccmfb": (55.0, 30.0, 1e6)}
     b = dict(reversed(list(a.items())))

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hormac import cm_loops
+from hormac import cm_loops, wavefile
+from hormac.loop import margins
 
 DECK = """* hormac_ota common-mode loops, hold phase
 .include "{header}"
@@ -68,7 +69,6 @@ alter @i.xota.itian_{loop}[acmag] = 0"""
 
 INPUT_CM = 0.30
 OUTPUT_CM = 0.60
-CM_TOLERANCE = 0.010
 NO_CROSSING_DB = 60.0
 
 
@@ -84,6 +84,12 @@ def complex_columns(path, count):
     """wrdata of complex vectors writes real and imaginary parts as two (scale, value) pairs per vector."""
     freq, parts = columns(path, 2 * count)
     return freq, [parts[2 * k] + 1j * parts[2 * k + 1] for k in range(count)]
+
+
+def loop_margins(freq, gain):
+    """Margins of one CM loop, the gain margin held at NO_CROSSING_DB where the phase never reaches -180 deg."""
+    pm, gm, ugf = margins(freq, gain)
+    return pm, min(gm, NO_CROSSING_DB), ugf
 
 
 def main():
@@ -120,11 +126,12 @@ def main():
             freq_i, (current,) = complex_columns(folder / f"{loop}_i.txt", 1)
             if not np.array_equal(freq, freq_i):
                 raise ValueError(f"{loop}: the two injections have different frequencies")
-            results[loop] = cm_loops.margins(freq, cm_loops.loop_gain(driver, load, current), NO_CROSSING_DB)
+            results[loop] = loop_margins(freq, cm_loops.loop_gain(driver, load, current))
     except (OSError, ValueError) as error:
         print(f"cm_loops failed: {error}")
         return 1
 
+    operating = {"input_cm": input_cm, "output_cm": output_cm}
     print(f"input_cm_error_mv = {1000 * (input_cm - INPUT_CM):.2f}")
     print(f"output_cm_error_mv = {1000 * (output_cm - OUTPUT_CM):.2f}")
     for loop, (pm, gm, ugf) in results.items():
@@ -132,16 +139,15 @@ def main():
         print(f"{loop}_gm_db = {gm:.2f}")
         if gm >= NO_CROSSING_DB:
             print(f"{loop} phase never reaches -180 deg below 10 GHz; gain margin printed as {NO_CROSSING_DB:g}")
-        if ugf is None:
-            print(f"{loop} loop gain stays below unity")
-        else:
-            print(f"{loop}_ugf_mhz = {ugf / 1e6:.3f}")
+        print(f"{loop}_ugf_mhz = {ugf / 1e6:.3f}")
     (pm, pm_loop), (gm, gm_loop) = cm_loops.worst(results)
     print(f"pm_deg = {pm:.2f}")
     print(f"gm_db = {gm:.2f}")
     print(f"worst phase margin in {pm_loop}, worst gain margin in {gm_loop}")
-    if abs(input_cm - INPUT_CM) > CM_TOLERANCE or abs(output_cm - OUTPUT_CM) > CM_TOLERANCE:
-        print("operating point rejected: common mode more than 10 mV off")
+    try:
+        wavefile.check_common_mode(operating, {"input_cm": INPUT_CM, "output_cm": OUTPUT_CM})
+    except wavefile.WaveError as error:
+        print(error)
         return 1
     return 0
 

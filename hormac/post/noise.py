@@ -94,9 +94,10 @@ def main():
     for power, device, source in sorted(sources, reverse=True)[:12]:
         print(f"  {noise.input_referred(power, STAGE_GAIN) * 1e6:6.1f} uV  {device} {source}")
 
-    off = [name for name, error in (("input", input_error), ("output", output_error)) if abs(error) > 0.010]
-    if off:
-        print(f"operating point rejected: {' and '.join(off)} common mode of the hold circuit more than 10 mV off")
+    try:
+        wavefile.check_common_mode(operating, {"cm_in": INPUT_CM, "cm_out": OUTPUT_CM})
+    except wavefile.WaveError as error:
+        print(f"hold circuit {error}")
         return 1
     return 0
 

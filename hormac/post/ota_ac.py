@@ -5,11 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from hormac import polezero
+from hormac import polezero, wavefile
 
 INPUT_CM = 0.30
 OUTPUT_CM = 0.60
-CM_TOLERANCE = 0.010
 FIT_LIMIT_HZ = 3e9
 NO_ZERO_RATIO = 1e3
 
@@ -63,10 +62,11 @@ def main():
         for value in figures[f"{kind}_hz"]:
             print(f"{kind[:-1]} {value.real / 1e6:+.4g} {value.imag / 1e6:+.4g}j MHz")
 
-    off = [name for name, value, target in (("input", input_cm, INPUT_CM), ("output", output_cm, OUTPUT_CM))
-           if abs(value - target) > CM_TOLERANCE]
-    if off:
-        print(f"operating point rejected: {' and '.join(off)} common mode more than {1000 * CM_TOLERANCE:g} mV off")
+    try:
+        wavefile.check_common_mode({"input_cm": input_cm, "output_cm": output_cm},
+                                   {"input_cm": INPUT_CM, "output_cm": OUTPUT_CM})
+    except wavefile.WaveError as error:
+        print(error)
         return 1
     return 0
 
