@@ -77,6 +77,10 @@ Whole stage and benches
   sample read as wrong, by up to 73 mV. The MDAC holds the charge from before the kick: read 0.5 ns ahead of the
   ph1e edge and 1 ns ahead of the end of ph2, on the simulator's own time points, the residues lie within 0.28 mV
   of 2 Vin - D Vref at tt.
+- **Settling bench judged the wrong steps.** The first settling deck added the long run's extra time on top of a
+  stop time that ngspice had already recomputed after ``alterparam``, so the long run had 15 phases and its last four
+  had the opposite signs; error_mv read 1006 mV. The deck now uses the recomputed stop time, and the post step
+  requires ten phases of the stated lengths and residues near -FS, +FS, -FS, +FS.
 - **Trapezoidal ringing.** With method=trap and reltol 1e-3 the whole-stage run rang between -200 V and +100 V at
   the clock edges and every residue was wrong. The whole-stage decks use gear.
 - **Sign of the current-injection ratio.** The first CM loop gains tended to -0.9 at high frequency. The ratio now

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification, the plan and the
 limits. Each finding below has the case that failed, its severity, the fix now in the design, and the test or run
 that covers it. Findings R12 and R13 are covered by parts that are not built yet, and stand in ``signoff/pending``
-until they are.
+until they are. The figures in the failing cases are the reviewers' hand and small-model estimates, made
+before any circuit was simulated.
 
 .. list-table::
    :header-rows: 1
