@@ -10,8 +10,14 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 
-.PHONY: all netlists symbols rtl check stage signoff clean
+.PHONY: all netlists symbols rtl pydeps check stage signoff clean
 all: netlists rtl
+
+# PYTHON PACKAGES
+# Only what the measurement code and its tests import.
+PYDEPS := numpy scipy matplotlib pytest
+pydeps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYDEPS)
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
 symbols: $(SYMBOLS)
@@ -41,11 +47,11 @@ build/ctrl/hormac_ctrl_cosim.vvp: rtl/hormac_ctrl.sv rtl/hormac_ctrl_cosim.sv
 	iverilog -g2012 -o $@ -s hormac_ctrl_cosim $^
 
 # CHECKS
-check: all
+check: all pydeps
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB: the whole stage converting its ramp at tt, with the datasheet plot
-stage: all
+stage: all pydeps
 	signoff sim signoff/hormac.toml stage --corner tt
 	$(PYTHON) -m hormac.plots stage build/signoff/hormac.sim.stage/spec/stage/tt doc/stage_ramp.png
 
