@@ -10,7 +10,7 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 
-.PHONY: all netlists symbols rtl pydeps check stage signoff clean
+.PHONY: all netlists symbols rtl pydeps check stage signoff crossed clean
 all: netlists rtl
 
 # PYTHON PACKAGES
@@ -57,6 +57,11 @@ stage: all pydeps
 
 signoff: all
 	signoff run signoff/hormac.toml
+
+# CROSSED CORNERS, NOT IN CI
+# The block benches at supply, temperature and process crossings beyond the signed-off corners.
+crossed: all pydeps
+	signoff run -j 4 signoff/crossed/hormac_crossed.toml
 
 clean:
 	rm -rf build
