@@ -96,3 +96,97 @@ before any circuit was simulated.
      - The drawn OTA gets its layout key in the main configuration and a configuration of its own of kind
        analog for DRC, LVS and extraction, with a planted layout fault aimed at LVS.
      - The OTA layout and its configuration, not built yet (``signoff/pending``).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from a sign-off run on a clean clone (schematic netlists, five corners), its netlists,
+benches and waveforms, and one re-run of the noise bench with the hold noise read at the next stage's capacitors.
+The repair plan was then read by one more reviewer. Figures in the failing cases come from those runs unless
+marked as estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The noise bench integrated the OTA output at its pins up to 10 GHz, but the next stage samples it through
+       its switch onto 0.5 pF per side, so noise above about 190 MHz never reaches a sample (210.0 uV at the
+       pins against 201.1 uV across the next stage's capacitors, tt and 125 C).
+     - serious
+     - The hold noise is read across the next stage's capacitors, charge-weighted, and the next stage's own
+       switch noise is printed apart.
+     - Row ``noise``; a test of the charge-weighted reading on a known RC.
+   * - R15
+     - With the first-cut amplifier the noise was 210.0 uV at tt and 222.5 uV at ff, both at 125 C. The loads,
+       sinks and flicker of stage 1 are each as large as the input pair's thermal share.
+     - serious
+     - The amplifier was resized for more current and smaller load and sink shares, judged together with
+       settling at ss_hot, with a 190 uV aim at every corner.
+     - Row ``noise`` at every corner at 125 C, with the shares printed; row ``settling`` at ss_hot.
+   * - R16
+     - The smallest VDS - Vdsat of the gain devices was -70 mV at ss_hot and -67 mV at ff_hot (stage-2 pair) and
+       42 mV at tt (feed-forward cascodes).
+     - serious
+     - At least 50 mV at every corner, printed with the device's name.
+     - ota_ac's ``headroom_mv`` and device name at every corner; row ``dc_gain``.
+   * - R17
+     - At ff_cold the output CM was 899 mV at the first amplification end and halved its error each conversion,
+       so it settled within 5 mV only after 10.001 periods.
+     - serious
+     - The SC CMFB's start from power-up was changed, with at most 9 periods at every corner as the aim; the
+       figure now comes from the whole-stage run, which starts from the same supply ramp.
+     - Row ``startup`` (stage.cm_settle_periods).
+   * - R18
+     - An order-12 fit put five poles and four zeros near one dominant pole, and the right-half-plane zero ratio
+       moved between 15 and 28 with small changes (12.1 at ss_hot).
+     - serious
+     - The fit order is the smallest that meets stated magnitude and phase errors up to 3 GHz, cancelling pairs
+       are merged, and the fit error is printed.
+     - Row ``rhp_zero``; tests of the fit on a known response with a right-half-plane zero beside a
+       left-half-plane one.
+   * - R19
+     - Three whole-stage mismatch samples drew 294.0, 214.9 and 276.0 uW against 265.1 uW, so gm3 and the phase
+       margin moved with mismatch and no run checked stability over it.
+     - moderate
+     - The cause was found and the stage-3 current spread held within 10 %.
+     - Power printed in every stage_mismatch sample; the make target that runs loop and ota_ac over the 10
+       fixed seeds, recorded in the design notes.
+   * - R20
+     - At ff_hot the residue after 875 ns was 20 uV smaller than after 218.75 ns, so the settling figure there
+       was junction leakage on the summing nodes.
+     - minor
+     - The leaking junctions are named in the design notes and the droop is printed.
+     - The settling bench's droop figure.
+   * - R21
+     - The bootstrap switch showed 1.53 V from gate to source for under a nanosecond at the start of tracking.
+     - serious
+     - VGS, VGD and VDS of every bootstrapped device within 1.32 V at every corner, transients included.
+     - The peaks printed by the bootstrap bench at every corner.
+   * - R22
+     - CI took 29 min 24 s on 8 cores and 193 CPU-minutes, and the extracted amplifier, the model and the flow
+       would take it over the budget of a 2-core machine.
+     - serious
+     - At most 150 CPU-minutes with the drawn amplifier and 180 with the model and flow; the start-up figure
+       comes from the stage run.
+     - The CPU time of each configuration printed in the CI log.
+   * - R23
+     - The reset switches opened with ph1, but the top plates track the input for one more period, so a
+       full-scale near-Nyquist input left about 84 mV on the summing nodes of an open-loop amplifier.
+     - serious
+     - The amplifier reset (rsta) lasts from period 8 to the ph2 edge.
+     - A settling-bench conversion whose input moves at 3.1 mV/ns through the period after sampling, at every
+       corner.
+   * - R24
+     - An ideal 2 Vin - D Vref misses the transistor residue by 0.6 mV at D = +-1, and a sampling capacitor
+       ten times too small moves the planned model parameters so little that sndr would not see it.
+     - serious
+     - The model takes the gain and DAC weight of each decision from the capacitors and Vref at the pins, and
+       agreement is judged with noise off and decisions forced.
+     - Row ``model_agreement`` and the small-sampling-capacitor fault on row ``sndr``, both with the model,
+       which is not built yet (``signoff/pending``).
