@@ -14,6 +14,8 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=ph1}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=ph1_b}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=ph2}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=ph2_b}
+C {iopin.sym} -400 800 0 0 {name=p21 lab=rsta}
+C {iopin.sym} -400 840 0 0 {name=p22 lab=rsta_b}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=pbias}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=pcasc}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=ncasc}
@@ -420,35 +422,35 @@ C {lab_pin.sym} 1820 1730 0 0 {name=l259 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1820 1760 0 0 {name=l260 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1760 0 0 {name=SON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1730 0 0 {name=l261 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2080 1760 0 0 {name=l262 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 2080 1760 0 0 {name=l262 sig_type=std_logic lab=rsta}
 C {lab_pin.sym} 2120 1790 0 0 {name=l263 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2120 1760 0 0 {name=l264 sig_type=std_logic lab=vss}
 T {output reset} 2140 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=SOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2010 0 0 {name=l265 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -20 1980 0 0 {name=l266 sig_type=std_logic lab=ph1_b}
+C {lab_pin.sym} -20 1980 0 0 {name=l266 sig_type=std_logic lab=rsta_b}
 C {lab_pin.sym} 20 1950 0 0 {name=l267 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 1980 0 0 {name=l268 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1980 0 0 {name=SV1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1950 0 0 {name=l269 sig_type=std_logic lab=v1p}
-C {lab_pin.sym} 280 1980 0 0 {name=l270 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 280 1980 0 0 {name=l270 sig_type=std_logic lab=rsta}
 C {lab_pin.sym} 320 2010 0 0 {name=l271 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 320 1980 0 0 {name=l272 sig_type=std_logic lab=vss}
 T {V1 reset} 340 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1980 0 0 {name=SV1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2010 0 0 {name=l273 sig_type=std_logic lab=v1p}
-C {lab_pin.sym} 580 1980 0 0 {name=l274 sig_type=std_logic lab=ph1_b}
+C {lab_pin.sym} 580 1980 0 0 {name=l274 sig_type=std_logic lab=rsta_b}
 C {lab_pin.sym} 620 1950 0 0 {name=l275 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 620 1980 0 0 {name=l276 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1980 0 0 {name=SV2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1950 0 0 {name=l277 sig_type=std_logic lab=v2p}
-C {lab_pin.sym} 880 1980 0 0 {name=l278 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 880 1980 0 0 {name=l278 sig_type=std_logic lab=rsta}
 C {lab_pin.sym} 920 2010 0 0 {name=l279 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 920 1980 0 0 {name=l280 sig_type=std_logic lab=vss}
 T {V2 reset} 940 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1980 0 0 {name=SV2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2010 0 0 {name=l281 sig_type=std_logic lab=v2p}
-C {lab_pin.sym} 1180 1980 0 0 {name=l282 sig_type=std_logic lab=ph1_b}
+C {lab_pin.sym} 1180 1980 0 0 {name=l282 sig_type=std_logic lab=rsta_b}
 C {lab_pin.sym} 1220 1950 0 0 {name=l283 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1220 1980 0 0 {name=l284 sig_type=std_logic lab=vdd}
 C {capa.sym} 1500 1980 0 0 {name=CW1 m=1 value=2f lvs_ignore=open}
