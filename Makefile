@@ -40,6 +40,14 @@ build/ctrl/hormac_ctrl_cosim.vvp: rtl/hormac_ctrl.sv rtl/hormac_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s hormac_ctrl_cosim $^
 
+# LAYOUT
+# The IHP PCells load through KLAYOUT_PATH; the script writes build/gds/hormac_ota.gds.
+.PHONY: layout
+layout: build/gds/hormac_ota.gds
+
+build/gds/hormac_ota.gds: layout/hormac_ota.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
 # CHECKS
 check: all
 	$(PYTHON) -m pytest -q tests

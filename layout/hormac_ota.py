@@ -109,9 +109,10 @@ MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MSP MSN", "MNCP MNCN", "MPCP MPC
             "RSP RSN", "RZP RZN", "CM1P CM1N", "CM2P CM2N", "CSP CSN", "CRP CRN"]
 PARTNERS = {one: other for pair in MIRRORED for one, other in [pair.split(), pair.split()[::-1]]}
 ROWS = [
-    {"name": "caps", "left": ["CM1P", "CM2P", "CSP", "CRP"], "centre": []},
+    {"name": "small caps", "left": ["CSP", "CRP"], "centre": []},
     {"name": "nswitches", "left": ["SRP1N", "SRP2N", "STP1N", "STP2N"], "centre": ["SV1N", "SON", "SV2N"]},
     {"name": "pswitches", "left": ["SRP1P", "SRP2P", "STP1P", "STP2P"], "centre": ["SV1P", "SOP", "SV2P"]},
+    {"name": "compensation", "left": ["CM1P", "CM2P"], "centre": []},
     {"name": "stage3", "left": ["RZP", "M3P", "MR3P"], "centre": ["MN2D", "MC2D", "MRC"]},
     {"name": "stage2", "left": ["MT2", "MT2I", "MDTA", "MDA2", "MDA1"], "centre": ["MCF", "MNF", ("inter", "M2P", "M2N")]},
     {"name": "sinks", "left": ["RSP", "MNCP"], "centre": [("inter", "MSP", "MSN")]},
@@ -464,8 +465,8 @@ for index, (row, units) in enumerate(zip(ROWS, rows)):
 
 # GUARD RING around the input pairs
 ring_rows = [index for index, row in enumerate(ROWS) if row.get("ring")]
-ring_left = min(extents[index][0] for index in ring_rows) - 3.0
-ring_right = max(extents[index][1] for index in ring_rows) + 3.0
+ring_left = min(extents[index][0] for index in ring_rows) - 4.0
+ring_right = max(extents[index][1] for index in ring_rows) + 4.0
 ring_bottom = row_y[ring_rows[0]] - 2.8 - RING + 0.4
 ring_top = row_y[ring_rows[-1]] + heights[ring_rows[-1]] + RING - 1.4
 for x1, y1, x2, y2 in [(ring_left, ring_bottom, ring_right, ring_bottom + 1), (ring_left, ring_top, ring_right, ring_top + 1)]:
