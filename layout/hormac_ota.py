@@ -102,23 +102,27 @@ PORTS = ["inp", "inn", "outp", "outn", "vcm", "cmc", "ph1", "ph1_b", "ph2", "ph2
 # FLOORPLAN
 # Rows from the bottom. The right half of a row is the mirror image of its left half with each device swapped for its
 # partner, and the centre sits between them. In a group, "inter" interleaves the units of two devices symmetrically and
-# "cc" places them in common centroid with a dummy tied to the given net at each end.
-MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MSP MSN", "MNCP MNCN", "MPCP MPCN", "MPIP MPIN", "MDA1 MDB1", "MDA2 MDB2",
-            "MDTA MDTB", "MPD1 MPD2", "M2P M2N", "MPL2P MPL2N", "M3P M3N", "MP3P MP3N", "MR3P MR3N", "SRP1N SRN1N",
-            "SRP1P SRN1P", "SRP2N SRN2N", "SRP2P SRN2P", "STP1N STN1N", "STP1P STN1P", "STP2N STN2N", "STP2P STN2P",
-            "RSP RSN", "RZP RZN", "CM1P CM1N", "CM2P CM2N", "CSP CSN", "CRP CRN"]
+# "cc" places them in common centroid with a dummy at each end whose gate, source and drain are tied to the given net.
+# The input pair's dummies are tied to s1, the pair's own well, because at vdd their drains would forward-bias into it.
+MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MSP MSN", "MNCP MNCN", "MPCP MPCN", "MPIP MPIN", "MDA1 MDB1",
+            "MDA2 MDB2", "MDTA MDTB", "MPD1 MPD2", "M2P M2N", "MPL2P MPL2N", "M3P M3N", "MP3P MP3N", "MR3P MR3N",
+            "SRP1N SRN1N", "SRP1P SRN1P", "SRP2N SRN2N", "SRP2P SRN2P", "STP1N STN1N", "STP1P STN1P", "STP2N STN2N",
+            "STP2P STN2P", "RSP RSN", "RZP RZN", "CM1P CM1N", "CM2P CM2N", "CSP CSN", "CRP CRN"]
 ROWS = [
     {"name": "sense caps", "left": ["CSP", "CRP"], "centre": []},
-    {"name": "nmos switches", "left": ["SRP1N", "SRP2N", "STP1N", "STP2N"], "centre": ["SV1N", "SON", "SV2N"]},
-    {"name": "pmos switches", "left": ["SRP1P", "SRP2P", "STP1P", "STP2P"], "centre": ["SV1P", "SOP", "SV2P"]},
+    {"name": "nmos switches", "left": ["SRP1N", "SRP2N", "STP1N", "STP2N"], "centre": []},
+    {"name": "pmos switches", "left": ["SRP1P", "SRP2P", "STP1P", "STP2P"], "centre": []},
     {"name": "compensation", "left": ["CM1P", "CM2P"], "centre": []},
-    {"name": "stage 3", "left": ["RZP", "M3P", "MR3P"], "centre": ["MN2D", "MC2D", "MRC"]},
-    {"name": "stage 2", "left": ["MT2", "MT2I", "MDTA", "MDA2", "MDA1"], "centre": ["MCF", "MNF", ("inter", "M2P", "M2N")]},
+    {"name": "stage 3", "left": ["RZP", "M3P", "MR3P"], "centre": ["MN2D", "MC2D", "MRC", "SON", "SV2N"]},
+    {"name": "stage 2", "left": ["MT2", "MT2I", "MDTA", "MDA2", "MDA1"],
+     "centre": ["MCF", "MNF", ("inter", "M2P", "M2N"), "SV1N"]},
+    {"name": "stage 2 and 3 loads", "left": ["MP3P", "MPL2P", "MFCP"],
+     "centre": ["MP2D", "MP2M", "SV1P", "SV2P", "SOP"]},
     {"name": "sinks", "left": ["RSP", "MNCP"], "centre": [("inter", "MSP", "MSN")]},
-    {"name": "loads", "left": ["MT1", "MTF", "MPCP", "MPCP", "MPD1"], "centre": [("inter", "MPIP", "MPIN"), "MPF"]},
-    {"name": "stage 2 and 3 loads", "left": ["MP3P", "MPL2P", "MPCP", "MPCP"], "centre": ["MP2D", "MP2M"]},
+    {"name": "stage 1 loads", "left": ["MT1", "MTF", "MPCP", "MPCP", "MPCP", "MPCP", "MPD1"],
+     "centre": [("inter", "MPIP", "MPIN"), "MPF"]},
     {"name": "input pair", "left": [], "centre": [("cc", "M1P", "M1N", "s1")], "ring": "bottom"},
-    {"name": "feed-forward pair", "left": ["MFCP"], "centre": [("cc", "MFP", "MFN", "vdd")], "ring": "top"},
+    {"name": "feed-forward pair", "left": [], "centre": [("cc", "MFP", "MFN", "vdd")], "ring": "top"},
 ]
 
 # PITCHES (um)
@@ -132,8 +136,9 @@ CHANNEL_MARGIN = 1.2
 ROW_MARGIN = 2.8  # channel to activ, room for the tap strip
 RING = 2.6  # guard ring strip and its clearance
 
-ACTIV, POLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+ACTIV, POLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
+VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 NWELL, PSD, METAL3_TEXT = (31, 0), (14, 0), (30, 25)
 
 layout = pya.Layout()
@@ -188,7 +193,8 @@ class Mos:
         # Fingers are drawn on the 10 nm grid, where IHP's PCell always contacts them
         finger = round(w / fingers, 2)
         assert abs(finger * fingers / w - 1) < 0.005, f"w = {w} um does not split into {fingers} fingers on the grid"
-        self.cell = layout.create_cell(model, "SG13_dev", {"w": f"{finger * fingers:g}u", "l": f"{l:g}u", "ng": str(fingers)})
+        params = {"w": f"{finger * fingers:g}u", "l": f"{l:g}u", "ng": str(fingers)}
+        self.cell = layout.create_cell(model, "SG13_dev", params)
         activ = max(boxes(self.cell, ACTIV), key=lambda b: b.area())
         self.span, self.finger = activ.width() / 1000, activ.height() / 1000
         self.columns = sorted({(b.left / 1000, b.right / 1000) for b in boxes(self.cell, METAL1)})
@@ -200,8 +206,11 @@ class Mos:
         span, finger = self.span, self.finger
         drain, gate, source = self.nets
 
+        def at(x):
+            return x0 + (self.width - x if flip else x)
+
         def rect(layer, x1, y1, x2, y2, net=None):
-            box(layer, x0 + (self.width - x1 if flip else x1), y0 + y1, x0 + (self.width - x2 if flip else x2), y0 + y2, net)
+            box(layer, at(x1), y0 + y1, at(x2), y0 + y2, net)
 
         place(self.cell, x0 + self.width if flip else x0, y0, flip)
 
@@ -219,8 +228,9 @@ class Mos:
         if self.model == "pmos":
             rect(PSD, -0.18, -0.3, span + 0.8, finger + 0.6)
 
-        pins = [(source, 0.25, -0.45, -1), (drain, span - 0.25, finger + 0.77, 1), (gate, span + 0.54, finger + 0.26, 1)]
-        return [(net, x0 + (self.width - x if flip else x), y0 + y, direction) for net, x, y, direction in pins]
+        pins = [(source, 0.25, -0.45, -1), (drain, span - 0.25, finger + 0.77, 1),
+                (gate, span + 0.54, finger + 0.26, 1)]
+        return [(net, at(x), y0 + y, direction) for net, x, y, direction in pins]
 
 
 class Resistor:
@@ -338,9 +348,9 @@ def draw_row(units, y0):
 
 
 # CHANNELS
-# Every pin drops on Metal2 to a Metal3 track of its net in the channel above or below its row. A net in several channels
-# climbs on a Metal2 riser beside the rows. Tracks reached only from below sit low and those reached only from above sit
-# high, so that drops from the two rows never overlap.
+# Every pin drops on Metal2 to a Metal3 track of its net in the channel above or below its row. Drops from the row below
+# end on the lower tracks and drops from the row above on the upper ones, so they never cross; a net reached from both
+# sides has a track in each half. All tracks of a net are joined by a Metal2 riser beside the rows.
 def row_nets(units):
     up, down = set(), set()
     for unit, _ in units:
@@ -361,7 +371,7 @@ nets[ring_rows[0]][1].add("vss")
 channels = []
 for index in range(len(ROWS)):
     below, above = nets[index][0], nets[index + 1][1] if index + 1 < len(ROWS) else set()
-    channels.append(sorted(below - above) + sorted(below & above) + sorted(above - below))
+    channels.append([(net, "up") for net in sorted(below)] + [(net, "down") for net in sorted(above)])
 
 heights = [max(unit.height for unit, _ in units) for units in rows]
 row_y, track_y, y = [], {}, 0.0
@@ -370,15 +380,16 @@ for index, row in enumerate(ROWS):
         y += ROW_MARGIN + (RING if row.get("ring") == "bottom" else 0)
     row_y.append(y)
     y += heights[index] + (RING if row.get("ring") == "top" else 0) + CHANNEL_MARGIN
-    for order, net in enumerate(channels[index]):
-        track_y[(index, net)] = y + TRACK_PITCH * (order + 0.5)
+    for order, (net, half) in enumerate(channels[index]):
+        track_y[(index, net, half)] = y + TRACK_PITCH * (order + 0.5)
     y += len(channels[index]) * TRACK_PITCH + CHANNEL_MARGIN
 
 pins, extents = [], []
 for index, units in enumerate(rows):
     row_pins, extent = draw_row(units, row_y[index])
     extents.append(extent)
-    pins += [(net, x, y, index if direction > 0 else index - 1, abs(direction) == 1) for net, x, y, direction in row_pins]
+    pins += [(net, x, y, (index, net, "up") if direction > 0 else (index - 1, net, "down"), abs(direction) == 1)
+             for net, x, y, direction in row_pins]
 
 # GUARD RING around the input and feed-forward pairs
 ring_left = min(extents[index][0] for index in ring_rows) - 4.0
@@ -391,48 +402,53 @@ for x in (ring_left, ring_right - 1):
     side = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": f"{round(ring_top - ring_bottom - 1, 2):g}u"})
     place(side, x, ring_bottom + 1)
     box(METAL1, x + 0.08, ring_bottom + 0.5, x + 0.92, ring_top + 0.5, "vss")
-pins.append(("vss", ring_left + 0.5, ring_bottom + 0.5, ring_rows[0] - 1, True))
+pins.append(("vss", ring_left + 0.5, ring_bottom + 0.5, (ring_rows[0] - 1, "vss", "down"), True))
 
 # DROPS
 reach = {}
-for net, x, y, channel, on_metal1 in pins:
-    track = track_y[(channel, net)]
+for net, x, y, track_key, on_metal1 in pins:
+    track = track_y[track_key]
     if on_metal1:
         square(VIA1, x, y, 0.19)
     box(METAL2, x - WIRE / 2, min(y, track) - 0.15, x + WIRE / 2, max(y, track) + 0.15, net)
     square(VIA2, x, track, 0.19)
-    reach.setdefault((channel, net), []).append(x)
+    reach.setdefault(track_key, []).append(x)
 
-# RISERS, on the side of most of the net's pins, supplies outermost
-left_edge = min(left for left, _ in extents) - 4.0
-right_edge = max(right for _, right in extents) + 4.0
-risers = {"left": 0, "right": 0}
-channels_of = {}
-for channel, net in reach:
-    channels_of.setdefault(net, []).append(channel)
-for net in sorted(channels_of, key=lambda name: (name in ("vdd", "vss"), name)):
-    spans = sorted(channels_of[net])
+# RISERS
+# A riser runs beside the rows that it passes, on the side of most of its net's pins, as close as the risers already
+# drawn allow. Short ones go first and the supplies last.
+tracks_of = {}
+for key in reach:
+    tracks_of.setdefault(key[1], []).append(key)
+risers = []
+for net in sorted(tracks_of, key=lambda name: (name in ("vdd", "vss"), len(tracks_of[name]), name)):
+    spans = sorted(tracks_of[net], key=track_y.get)
     if len(spans) < 2:
         continue
-    xs = [x for channel in spans for x in reach[(channel, net)]]
-    side = "left" if sum(xs) < 0 else "right"
-    x = left_edge - RISER_PITCH * risers[side] if side == "left" else right_edge + RISER_PITCH * risers[side]
-    risers[side] += 1
-    box(METAL2, x - WIRE / 2, track_y[(spans[0], net)] - 0.15, x + WIRE / 2, track_y[(spans[-1], net)] + 0.15, net)
-    for channel in spans:
-        square(VIA2, x, track_y[(channel, net)], 0.19)
-        reach[(channel, net)].append(x)
+    xs = [x for key in spans for x in reach[key]]
+    sign = -1 if sum(xs) < 0 else 1
+    passed = extents[spans[0][0]:spans[-1][0] + 2]
+    x = max(right for _, right in passed) + 4.0 if sign > 0 else min(left for left, _ in passed) - 4.0
+    low, high = track_y[spans[0]] - 0.15, track_y[spans[-1]] + 0.15
+    while any(abs(x - other) < RISER_PITCH and low < other_high + 0.3 and high > other_low - 0.3
+              for other, other_low, other_high in risers):
+        x += sign * GRID
+    risers.append((x, low, high))
+    box(METAL2, x - WIRE / 2, low, x + WIRE / 2, high, net)
+    for key in spans:
+        square(VIA2, x, track_y[key], 0.19)
+        reach[key].append(x)
 
 # TRACKS
-for (channel, net), xs in reach.items():
-    track = track_y[(channel, net)]
+for key, xs in reach.items():
+    track = track_y[key]
     box(METAL3, min(xs) - 0.15, track - WIRE / 2, max(xs) + 0.15, track + WIRE / 2, net)
 
 # PORT LABELS on the lowest track of each port
 for port in PORTS:
-    channel = min(channel for channel, net in reach if net == port)
-    xs = sorted(reach[(channel, port)])
-    top.shapes(layout.layer(*METAL3_TEXT)).insert(pya.Text(port, pya.Trans(nm(xs[len(xs) // 2]), nm(track_y[(channel, port)]))))
+    key = min((key for key in reach if key[1] == port), key=track_y.get)
+    xs = sorted(reach[key])
+    top.shapes(layout.layer(*METAL3_TEXT)).insert(pya.Text(port, pya.Trans(nm(xs[len(xs) // 2]), nm(track_y[key]))))
 
 # SPACING CHECK between nets, which DRC alone would not report as a short
 for layer in (METAL1, METAL2, METAL3):
