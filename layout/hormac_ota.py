@@ -96,12 +96,16 @@ CAPACITORS = {  # top plate, bottom plate, side (um)
     "CRP": ("crp", "crpb", 8.16),
     "CRN": ("crn", "crnb", 8.16),
 }
+NET_PAIRS = {"inp": "inn", "fp": "fn", "rsp": "rsn", "ffp": "ffn", "plp": "pln", "v1p": "v1n", "ddp": "ddn", "v2p": "v2n",
+             "outp": "outn", "zp": "zn", "crp": "crn", "crpb": "crnb"}
+partner_net = {one: other for pair in NET_PAIRS.items() for one, other in [pair, pair[::-1]]}
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "cmc", "ph1", "ph1_b", "ph2", "ph2_b", "rsta", "rsta_b", "pbias", "pcasc",
          "ncasc", "nsink", "ntail", "ffcasc", "v1ref", "cmref", "vdd", "vss"]
 
 # FLOORPLAN
-# Rows from the bottom. The right half of a row is the mirror image of its left half with each device swapped for its
-# partner, and the centre sits between them. In a group, "inter" interleaves the units of two devices symmetrically and
+# Rows from the bottom. The centre of a row sits on the axis x = 0, the right half is the mirror image of the left half
+# with each device swapped for its partner, and the outer devices, which have no partner, go at the far ends. In a centre
+# group, whose right half is drawn mirrored too, "inter" interleaves the units of two devices symmetrically and
 # "cc" places them in common centroid with a dummy at each end whose gate, source and drain are tied to the given net.
 # The input pair's dummies are tied to s1, the pair's own well, because at vdd their drains would forward-bias into it.
 MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MSP MSN", "MNCP MNCN", "MPCP MPCN", "MPIP MPIN", "MDA1 MDB1",
@@ -109,27 +113,27 @@ MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MSP MSN", "MNCP MNCN", "MPCP MPC
             "SRP1N SRN1N", "SRP1P SRN1P", "SRP2N SRN2N", "SRP2P SRN2P", "STP1N STN1N", "STP1P STN1P", "STP2N STN2N",
             "STP2P STN2P", "RSP RSN", "RZP RZN", "CM1P CM1N", "CM2P CM2N", "CSP CSN", "CRP CRN"]
 ROWS = [
-    {"name": "sense caps", "left": ["CSP", "CRP"], "centre": []},
-    {"name": "nmos switches", "left": ["SRP1N", "SRP2N", "STP1N", "STP2N"], "centre": []},
-    {"name": "pmos switches", "left": ["SRP1P", "SRP2P", "STP1P", "STP2P"], "centre": []},
-    {"name": "compensation", "left": ["CM1P", "CM2P"], "centre": []},
-    {"name": "stage 3", "left": ["RZP", "M3P", "MR3P"], "centre": ["MN2D", "MC2D", "MRC", "SON", "SV2N"]},
-    {"name": "stage 2", "left": ["MT2", "MT2I", "MDTA", "MDA2", "MDA1"],
-     "centre": ["MCF", "MNF", ("inter", "M2P", "M2N"), "SV1N"]},
-    {"name": "stage 2 and 3 loads", "left": ["MP3P", "MPL2P", "MFCP"],
-     "centre": ["MP2D", "MP2M", "SV1P", "SV2P", "SOP"]},
+    {"name": "sense caps", "left": ["CSP", "CRP"]},
+    {"name": "nmos switches", "left": ["SRP1N", "SRP2N", "STP1N", "STP2N"]},
+    {"name": "pmos switches", "left": ["SRP1P", "SRP2P", "STP1P", "STP2P"]},
+    {"name": "compensation", "left": ["CM1P", "CM2P"]},
+    {"name": "stage 3", "left": ["RZP", "M3P", "MR3P"], "centre": ["SON", "SV2N"], "outer": ["MN2D", "MC2D", "MRC"]},
+    {"name": "stage 2", "left": ["MT2", "MT2I", "MDTA", "MDA2", "MDA1"], "centre": [("inter", "M2P", "M2N")],
+     "outer": ["MCF", "MNF", "SV1N"]},
+    {"name": "stage 2 and 3 loads", "left": ["MP3P", "MPL2P", "MFCP"], "centre": ["SV1P", "SV2P", "SOP"],
+     "outer": ["MP2D", "MP2M"]},
     {"name": "sinks", "left": ["RSP", "MNCP"], "centre": [("inter", "MSP", "MSN")]},
     {"name": "stage 1 loads", "left": ["MT1", "MTF", "MPCP", "MPCP", "MPCP", "MPCP", "MPD1"],
-     "centre": [("inter", "MPIP", "MPIN"), "MPF"]},
-    {"name": "input pair", "left": [], "centre": [("cc", "M1P", "M1N", "s1")], "ring": "bottom"},
-    {"name": "feed-forward pair", "left": [], "centre": [("cc", "MFP", "MFN", "vdd")], "ring": "top"},
+     "centre": [("inter", "MPIP", "MPIN")], "outer": ["MPF"]},
+    {"name": "input pair", "centre": [("cc", "M1P", "M1N", "s1")], "ring": "bottom"},
+    {"name": "feed-forward pair", "centre": [("cc", "MFP", "MFN", "vdd")], "ring": "top"},
 ]
 
 # PITCHES (um)
 GRID = 0.005
 WIRE = 0.3  # Metal2 drops and risers, Metal3 tracks
 TRACK_PITCH = 0.8
-RISER_PITCH = 0.8
+RISER_PITCH = 1.2
 UNIT_GAP = 1.0
 WELL_GAP = 6.0
 CHANNEL_MARGIN = 1.2
@@ -201,6 +205,7 @@ class Mos:
         self.first_poly = min(b.left for b in boxes(self.cell, POLY)) / 1000
         self.model, self.nets, self.bulk = model, (drain, gate, source), bulk
         self.width, self.height = self.span + 0.73, self.finger + 0.92
+        self.source_up = False
 
     def draw(self, x0, y0, flip):
         span, finger = self.span, self.finger
@@ -230,6 +235,10 @@ class Mos:
 
         pins = [(source, 0.25, -0.45, -1), (drain, span - 0.25, finger + 0.77, 1),
                 (gate, span + 0.54, finger + 0.26, 1)]
+        if self.source_up:
+            rect(METAL1, -0.6, -0.6, first, -0.3, source)
+            rect(METAL1, -0.6, -0.6, -0.3, finger + 0.92, source)
+            pins[0] = (source, -0.45, finger + 0.77, 1)
         return [(net, at(x), y0 + y, direction) for net, x, y, direction in pins]
 
 
@@ -270,6 +279,9 @@ class Capacitor:
 
 
 # PLACEMENT
+# The reset switches join the two nets of a pair, so both their ends rise to the channel above, where the routes of
+# the pair stay mirror images of each other.
+SOURCE_UP = {"SON", "SOP", "SV1N", "SV1P", "SV2N", "SV2P"}
 partners = {one: other for pair in MIRRORED for one, other in [pair.split(), pair.split()[::-1]]}
 placed_units = {}
 
@@ -289,30 +301,36 @@ def unit_of(name):
     model, drain, gate, source, bulk, w, l, fingers, units = DEVICES[name]
     placed_units[name] = placed_units.get(name, 0) + 1
     assert fingers % units == 0, f"{name}: {fingers} fingers do not split into {units} units"
-    return Mos(model, drain, gate, source, bulk, w / units, l, fingers // units)
+    unit = Mos(model, drain, gate, source, bulk, w / units, l, fingers // units)
+    unit.source_up = name in SOURCE_UP
+    return unit
 
 
 def expand(item):
+    """(name, flip) of each unit of a centre item."""
     if isinstance(item, str):
-        return [item]
+        return [(item, False)]
     kind, first, second, *tie = item
     units = DEVICES[first][-1]
     if kind == "inter":
         half = [first if index % 2 == 0 else second for index in range(units)]
-        return half + half[::-1]
-    dummy = f"dummy:{first}:{tie[0]}"
-    return [dummy] + [first if index % 4 in (0, 3) else second for index in range(2 * units)] + [dummy]
+    else:
+        dummy = f"dummy:{first}:{tie[0]}"
+        half = [dummy] + [first if index % 4 in (0, 3) else second for index in range(units)]
+    return [(name, False) for name in half] + [(name, True) for name in half[::-1]]
 
 
 def row_units(row):
-    left = [name for item in row["left"] for name in expand(item)]
-    centre = [name for item in row["centre"] for name in expand(item)]
-    right = [partners.get(name, name) for name in left][::-1]
-    order = [(name, False) for name in left + centre] + [(name, True) for name in right]
-    return [(unit_of(name), flip) for name, flip in order]
+    """The units of a row from left to right, with their flips, and the index range of its centre."""
+    left, outer = row.get("left", []), row.get("outer", [])
+    centre = [unit for item in row.get("centre", []) for unit in expand(item)]
+    order = [(name, False) for name in outer[:len(outer) // 2] + left] + centre
+    order += [(partners.get(name, name), True) for name in left[::-1]] + [(name, False) for name in outer[len(outer) // 2:]]
+    first = len(outer) // 2 + len(left)
+    return [(unit_of(name), flip) for name, flip in order], (first, first + len(centre))
 
 
-rows = [row_units(row) for row in ROWS]
+rows, centres = zip(*[row_units(row) for row in ROWS])
 for name, entry in DEVICES.items():
     assert placed_units.get(name, 0) == entry[-1], f"{name}: {placed_units.get(name, 0)} of {entry[-1]} units placed"
 for name in [*RESISTORS, *CAPACITORS]:
@@ -323,12 +341,17 @@ def well(unit):
     return (unit.model, unit.bulk if unit.model == "pmos" else "vss") if isinstance(unit, Mos) else None
 
 
-def draw_row(units, y0):
-    """Places a row centred on x = 0 with its activ bottom at y0. Returns its pins and its x extent."""
+def draw_row(units, centre, y0):
+    """Places a row with its centre on x = 0 and its activ bottom at y0. Returns its pins and its x extent."""
     gaps = [UNIT_GAP if well(one) == well(other) and well(one) else WELL_GAP
             for (one, _), (other, _) in zip(units, units[1:])]
-    total = sum(unit.width for unit, _ in units) + sum(gaps)
-    x, pins, wells = -total / 2, [], []
+    starts = [sum(unit.width for unit, _ in units[:index]) + sum(gaps[:index]) for index in range(len(units))]
+    first, last = centre
+    if last > first:
+        axis = (starts[first] + starts[last - 1] + units[last - 1][0].width) / 2
+    else:
+        axis = (starts[first - 1] + units[first - 1][0].width + starts[first]) / 2
+    x, pins, wells = -axis, [], []
     for (unit, flip), gap in zip(units, gaps + [0]):
         pins += unit.draw(x, y0, flip)
         if well(unit):
@@ -344,7 +367,7 @@ def draw_row(units, y0):
         if model == "pmos":
             box(NWELL, x1 - 0.4, y0 - 2.8, x2 + 0.4, y0 + height + 0.5)
         pins += [(net, x1 + 0.6, y0 - 1.9, -1), (net, x2 - 0.6, y0 - 1.9, -1)]
-    return pins, (-total / 2, total / 2)
+    return pins, (-axis, x)
 
 
 # CHANNELS
@@ -355,8 +378,8 @@ def row_nets(units):
     up, down = set(), set()
     for unit, _ in units:
         if isinstance(unit, Mos):
-            up |= set(unit.nets[:2])
-            down |= {unit.nets[2], well(unit)[1]}
+            up |= set(unit.nets[:3] if unit.source_up else unit.nets[:2])
+            down |= {well(unit)[1]} if unit.source_up else {unit.nets[2], well(unit)[1]}
         elif isinstance(unit, Resistor):
             up.add(unit.nets[0])
             down.add(unit.nets[1])
@@ -365,13 +388,22 @@ def row_nets(units):
     return up, down
 
 
+def nested(names):
+    """Tracks in the order P1 P2 ... N2 N1, so that both nets of a pair have alike neighbours, with other nets below.
+    Where one net of a pair has a track, its partner gets the mirror image."""
+    names = set(names) | {partner_net[name] for name in names if name in partner_net}
+    plain = sorted(name for name in names if name not in partner_net)
+    pairs = sorted({name if name in NET_PAIRS else partner_net[name] for name in names if name in partner_net})
+    return plain + [name for name in pairs if name in names] + [NET_PAIRS[name] for name in pairs[::-1] if NET_PAIRS[name] in names]
+
+
 ring_rows = [index for index, row in enumerate(ROWS) if row.get("ring")]
 nets = [row_nets(units) for units in rows]
 nets[ring_rows[0]][1].add("vss")
 channels = []
 for index in range(len(ROWS)):
     below, above = nets[index][0], nets[index + 1][1] if index + 1 < len(ROWS) else set()
-    channels.append([(net, "up") for net in sorted(below)] + [(net, "down") for net in sorted(above)])
+    channels.append([(net, "up") for net in nested(below)] + [(net, "down") for net in nested(above)])
 
 heights = [max(unit.height for unit, _ in units) for units in rows]
 row_y, track_y, y = [], {}, 0.0
@@ -386,7 +418,7 @@ for index, row in enumerate(ROWS):
 
 pins, extents = [], []
 for index, units in enumerate(rows):
-    row_pins, extent = draw_row(units, row_y[index])
+    row_pins, extent = draw_row(units, centres[index], row_y[index])
     extents.append(extent)
     pins += [(net, x, y, (index, net, "up") if direction > 0 else (index - 1, net, "down"), abs(direction) == 1)
              for net, x, y, direction in row_pins]
@@ -414,34 +446,57 @@ for net, x, y, track_key, on_metal1 in pins:
     square(VIA2, x, track, 0.19)
     reach.setdefault(track_key, []).append(x)
 
+for key in track_y:
+    if key[1] in partner_net:
+        reach.setdefault(key, [])
+
 # RISERS
-# A riser runs beside the rows that it passes, on the side of most of its net's pins, as close as the risers already
-# drawn allow. Short ones go first and the supplies last.
+# A riser runs beside the rows that it passes, as close as the risers already drawn allow, short ones first and the
+# supplies last. The two nets of a differential pair rise at mirrored places, the P side on the left.
 tracks_of = {}
 for key in reach:
     tracks_of.setdefault(key[1], []).append(key)
-risers = []
-for net in sorted(tracks_of, key=lambda name: (name in ("vdd", "vss"), len(tracks_of[name]), name)):
+risers = {-1: [], 1: []}
+
+
+def riser_place(net, sign, x):
     spans = sorted(tracks_of[net], key=track_y.get)
-    if len(spans) < 2:
-        continue
-    xs = [x for key in spans for x in reach[key]]
-    sign = -1 if sum(xs) < 0 else 1
-    passed = extents[spans[0][0]:spans[-1][0] + 2]
-    x = max(right for _, right in passed) + 4.0 if sign > 0 else min(left for left, _ in passed) - 4.0
     low, high = track_y[spans[0]] - 0.15, track_y[spans[-1]] + 0.15
-    while any(abs(x - other) < RISER_PITCH and low < other_high + 0.3 and high > other_low - 0.3
-              for other, other_low, other_high in risers):
-        x += sign * GRID
-    risers.append((x, low, high))
+    return all(abs(x - other) >= RISER_PITCH or low > other_high + 0.3 or high < other_low - 0.3
+               for other, other_low, other_high in risers[sign])
+
+
+def draw_riser(net, sign, x):
+    spans = sorted(tracks_of[net], key=track_y.get)
+    low, high = track_y[spans[0]] - 0.15, track_y[spans[-1]] + 0.15
+    risers[sign].append((x, low, high))
     box(METAL2, x - WIRE / 2, low, x + WIRE / 2, high, net)
     for key in spans:
         square(VIA2, x, track_y[key], 0.19)
         reach[key].append(x)
 
-# TRACKS
-for key, xs in reach.items():
-    track = track_y[key]
+
+for net in sorted(tracks_of, key=lambda name: (name in ("vdd", "vss"), len(tracks_of[name]), name)):
+    if len(tracks_of[net]) < 2 or net in NET_PAIRS.values():
+        continue
+    rows_passed = [row for key in tracks_of[net] for row in (key[0], key[0] + 1) if row < len(ROWS)]
+    passed = extents[min(rows_passed):max(rows_passed) + 1]
+    if net in NET_PAIRS:
+        sides = [(net, -1), (NET_PAIRS[net], 1)]
+    else:
+        sides = [(net, -1 if sum(x for key in tracks_of[net] for x in reach[key]) < 0 else 1)]
+    distance = max(max(right for _, right in passed), -min(left for left, _ in passed)) + 4.0
+    while not all(riser_place(name, sign, sign * distance) for name, sign in sides):
+        distance += GRID
+    for name, sign in sides:
+        draw_riser(name, sign, sign * distance)
+
+# TRACKS, those of a differential pair mirrored about the axis
+for (channel, net, half), xs in reach.items():
+    if net in NET_PAIRS or net in NET_PAIRS.values():
+        other = reach.get((channel, partner_net[net], half), [])
+        xs = xs + [-x for x in other]
+    track = track_y[(channel, net, half)]
     box(METAL3, min(xs) - 0.15, track - WIRE / 2, max(xs) + 0.15, track + WIRE / 2, net)
 
 # PORT LABELS on the lowest track of each port
