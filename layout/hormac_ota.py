@@ -96,16 +96,16 @@ CAPACITORS = {  # top plate, bottom plate, side (um)
     "CRP": ("crp", "crpb", 8.16),
     "CRN": ("crn", "crnb", 8.16),
 }
-NET_PAIRS = {"inp": "inn", "fp": "fn", "rsp": "rsn", "ffp": "ffn", "plp": "pln", "v1p": "v1n", "ddp": "ddn", "v2p": "v2n",
-             "outp": "outn", "zp": "zn", "crp": "crn", "crpb": "crnb"}
+NET_PAIRS = {"inp": "inn", "fp": "fn", "rsp": "rsn", "ffp": "ffn", "plp": "pln", "v1p": "v1n", "ddp": "ddn",
+             "v2p": "v2n", "outp": "outn", "zp": "zn", "crp": "crn", "crpb": "crnb"}
 partner_net = {one: other for pair in NET_PAIRS.items() for one, other in [pair, pair[::-1]]}
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "cmc", "ph1", "ph1_b", "ph2", "ph2_b", "rsta", "rsta_b", "pbias", "pcasc",
          "ncasc", "nsink", "ntail", "ffcasc", "v1ref", "cmref", "vdd", "vss"]
 
 # FLOORPLAN
-# Rows from the bottom. The centre of a row sits on the axis x = 0, the right half is the mirror image of the left half
-# with each device swapped for its partner, and the outer devices, which have no partner, go at the far ends. In a centre
-# group, whose right half is drawn mirrored too, "inter" interleaves the units of two devices symmetrically and
+# Rows from the bottom. The centre of a row sits on the axis x = 0, the right half is the mirror image of the left
+# half with each device swapped for its partner, and the outer devices, which have no partner, go at the far ends. In a
+# centre group, whose right half is drawn mirrored too, "inter" interleaves the units of two devices symmetrically and
 # "cc" places them in common centroid with a dummy at each end whose gate, source and drain are tied to the given net.
 # The input pair's dummies are tied to s1, the pair's own well, because at vdd their drains would forward-bias into it.
 MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MSP MSN", "MNCP MNCN", "MPCP MPCN", "MPIP MPIN", "MDA1 MDB1",
@@ -325,7 +325,8 @@ def row_units(row):
     left, outer = row.get("left", []), row.get("outer", [])
     centre = [unit for item in row.get("centre", []) for unit in expand(item)]
     order = [(name, False) for name in outer[:len(outer) // 2] + left] + centre
-    order += [(partners.get(name, name), True) for name in left[::-1]] + [(name, False) for name in outer[len(outer) // 2:]]
+    order += [(partners.get(name, name), True) for name in left[::-1]]
+    order += [(name, False) for name in outer[len(outer) // 2:]]
     first = len(outer) // 2 + len(left)
     return [(unit_of(name), flip) for name, flip in order], (first, first + len(centre))
 
@@ -394,7 +395,7 @@ def nested(names):
     names = set(names) | {partner_net[name] for name in names if name in partner_net}
     plain = sorted(name for name in names if name not in partner_net)
     pairs = sorted({name if name in NET_PAIRS else partner_net[name] for name in names if name in partner_net})
-    return plain + [name for name in pairs if name in names] + [NET_PAIRS[name] for name in pairs[::-1] if NET_PAIRS[name] in names]
+    return plain + pairs + [NET_PAIRS[name] for name in pairs[::-1]]
 
 
 ring_rows = [index for index, row in enumerate(ROWS) if row.get("ring")]
