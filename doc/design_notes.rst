@@ -93,6 +93,119 @@ Whole stage and benches
   expressions; ``vdd`` inside ``.control`` is the node vector, not the parameter; ``destroy`` of a missing plot
   prints "Error:", which voids a run; a foreach over device names inside ``@...[vsat]`` is not expanded.
 
+Layout
+------
+
+hormac_ota is drawn by ``layout/hormac_ota.py`` (``make layout``, which writes ``build/gds/hormac_ota.gds``) from the
+kit's sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ptap1 and ntap1 PCells. Every size sits in one table at the top
+of the script, keyed by the schematic's instance names, and a device is drawn as one or more equal units in parallel.
+The devices stand in rows by stage, each row centred on the axis of its matched group, with the right half the mirror
+image of the left:
+
+- the input pair and the feed-forward pair in common centroid with a dummy at each end, inside a ptap1 guard ring
+  (the input pair's dummies are tied to s1, its own well);
+- the fold sinks, the stage-1 loads and the stage-2 pair interleaved symmetrically (AB BA, or ABAB BABA for four
+  units a side);
+- Cm1, Cm2, the sense capacitors and the refresh capacitors in mirrored pairs.
+
+Each pin drops on Metal2 to a Metal3 track in the channel above or below its row, and a net in several channels climbs
+on a Metal2 riser beside the rows. The two nets of a differential pair have mirrored tracks and risers. The script
+stops on an assertion if two nets come within 0.1 um on Metal1 to Metal3, which DRC alone would not report as a short.
+The extracted netlist holds the eight dummy fingers with gate, source and drain on one net, and signoff's lvs drops
+them as shorted dummies.
+``layout/snapshot.py`` writes ``doc/hormac_ota_layout.png`` from the GDS.
+
+``signoff run signoff/hormac_ota.toml`` passes drc, lvs, pex and the dropped-via fault (which lvs catches), with an
+area of 40814 um2 and 1274 fF of wiring. Its ota_dc_gain row is not measured, for the reason in the last note below.
+
+- **Guard ring too close to a well.** The first DRC run failed NW.f (0.24 um from an n-well to a substrate tie) at
+  both sides of the ring, 0.2 um from the feed-forward cascodes' wells. The ring stood 3 um from the rows, but each
+  well reaches 1.8 um beyond its row. The ring now stands 4 um from the rows.
+- **Drops from two rows at one place.** After the reset switches moved into the stage rows, the script's spacing
+  check stopped at plp and pln: a drop from the row above ran down to a track below the one that a drop from the row
+  below reached at the same x. Each channel now has a lower half for the row below and an upper half for the row
+  above, and a net reached from both sides has a track in each half.
+- **Spacing check blind on Metal3.** The tracks were recorded under the last net of the riser loop, so the Metal3
+  part of the check compared one net with itself. They are now recorded under their own net.
+- **Extracted phase and stage-2 wiring.** The first extracted ota_ac at tt, with a 0.6 um track pitch, gave
+  rhp_zero_ratio 8.97 against 25.72 for the schematic. At 0.8 um pitch the phase at 40 MHz was -133.6 deg against
+  -120.3 deg for the schematic, and rhp_zero_ratio 10.15. With every extracted capacitor removed from the netlist
+  (1.2 um pitch) the phase was -119.4 deg, so the wiring causes the difference. In a later layout at -132.9 deg,
+  removing the capacitors of one pair of nets at a time gave -125.2 deg for v2, -128.3 for the outputs and the Cm1
+  nodes, -129.7 for v1 and -131.3 for the fold nodes. The reset switches now sit in the stage rows, the feed-forward
+  cascodes beside the stage-2 loads, and each riser runs beside the rows that it passes rather than beside the widest
+  row. The wiring fell from 1396 fF to 1274 fF and rhp_zero_ratio rose to 20.71, but the phase at 40 MHz is still
+  -132.3 deg. The MDAC loop crosses over near 10 MHz, where the extracted phase is about 1.3 deg below the
+  schematic's. rhp_zero_ratio moved between 8.6 and 26 with these small changes, so it follows the fit more than the
+  layout. These runs used ``signoff sim signoff/hormac_ota.toml ota_ac --corner tt``, read as in the last note, and
+  edited copies of its netlist run with ngspice.
+- **Unequal wiring on the two sides of a pair.** With tracks in name order and each riser on the side of its pins,
+  cmc coupled 9.6 fF to outn and 3.3 fF to outp, and v1n coupled 20.6 fF to v2n against 12.1 fF between v1p and v2p
+  (``signoff extract signoff/hormac_ota.toml hormac_ota``). Mirrored tracks and risers for each pair still left
+  outn with 29 fF more than outp and v2n with 11 fF more than v2p, summed per net, because the reset switches sent
+  one net of a pair up and the other down and the neighbours of the two tracks differed. The tracks of a pair now
+  sit at nested places (P1 P2 ... N2 N1) and the reset switches bring both ends to the channel above. The largest
+  difference left is 5.7 fF, between fp (40.2 fF) and fn (45.9 fF).
+- **Dropped-via fault dropped several vias.** The first patch skipped the first v2p via of every channel, not one
+  via. It now skips only the first v2p via of the whole layout, the top plate of CM2P, and lvs still fails.
+- **Finger widths off the grid.** M2P's 24.7 um in 24 fingers is 1.029 um a finger, which the PCell drew as
+  1.025 um (24.6 um in all). The script now rounds each finger to 10 nm (1.03 um, 24.72 um in all) and stops if a
+  device would differ from the table by 0.5 % or more.
+- **ota_dc_gain not measured.** With hormac_bias listed as a cell whose layout is "", signoff reported the row as not
+  measured because hormac_bias had no layout, and ran the schematic instead, so the bias netlist is now included in
+  ``[spice]`` and only hormac_ota is listed. Every run is still voided, because ``benches/ota_ac.sp`` reads the
+  headroom and branch currents from devices by their schematic names (``@n.xota.xmt1.nsg13_lv_pmos[ids]`` and 30
+  more), and the extracted netlist numbers its devices. The AC analysis still completes, so the figures below were
+  read by running ``python3 -m hormac.post.ota_ac`` on each voided run's ``ota_ac.txt`` from ``signoff run
+  signoff/hormac_ota.toml``. They are not sign-off figures. The schematic column comes from ``signoff sim
+  signoff/hormac.toml ota_ac --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db extracted
+     - gain_db schematic
+     - ugf_mhz extracted
+     - ugf_mhz schematic
+     - rhp_zero_ratio extracted
+     - rhp_zero_ratio schematic
+   * - tt
+     - 105.40
+     - 105.33
+     - 41.07
+     - 40.69
+     - 20.71
+     - 25.72
+   * - ss_cold
+     - 110.23
+     - 110.09
+     - 45.26
+     - 45.33
+     - 12.80
+     - 12.76
+   * - ss_hot
+     - 92.60
+     - 93.72
+     - 26.86
+     - 26.30
+     - 11.50
+     - 12.14
+   * - ff_cold
+     - 110.19
+     - 110.12
+     - 56.91
+     - 57.34
+     - 21.36
+     - 26.67
+   * - ff_hot
+     - 85.57
+     - 85.62
+     - 25.17
+     - 25.52
+     - 19.93
+     - 25.08
+
 Noise attempts
 --------------
 

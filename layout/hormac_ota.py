@@ -146,6 +146,7 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 NWELL, PSD, METAL3_TEXT = (31, 0), (14, 0), (30, 25)
 
 layout = pya.Layout()
+layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("hormac_ota")
 wires = {}  # net: {layer: Region}, for the spacing check at the end
