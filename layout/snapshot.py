@@ -1,7 +1,7 @@
 import os
 import pya
 
-# Renders the GDS with the kit's layer colours; run with klayout -zz -r, after make layout.
+# Renders the GDS in the kit's layer colours. Run it with klayout -zz -r after make layout, with KLAYOUT_PATH as there.
 source = os.environ.get("GDS", "build/gds/hormac_ota.gds")
 target = os.environ.get("PNG", "doc/hormac_ota_layout.png")
 view = pya.LayoutView()
