@@ -11,7 +11,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 
 .PHONY: all netlists symbols rtl pydeps check stage signoff crossed clean
-all: netlists rtl
+all: netlists rtl pex
 
 # PYTHON PACKAGES
 # Only what the measurement code and its tests import.
@@ -53,6 +53,16 @@ layout: build/gds/hormac_ota.gds
 
 build/gds/hormac_ota.gds: layout/hormac_ota.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+# EXTRACTED AMPLIFIER
+# Magic's netlist holds every finger as a device, which costs about 2.7 times the schematic's simulation time;
+# the fingers of each schematic device are merged under its name, so benches can also probe it.
+.PHONY: pex
+pex: build/pex/hormac_ota.spice
+
+build/pex/hormac_ota.spice: build/gds/hormac_ota.gds build/lvs/hormac_ota.spice build/sim/hormac_ota.spice hormac/pexmerge.py
+	signoff extract layout/extract.toml hormac_ota
+	$(PYTHON) -m hormac.pexmerge build/extracted/hormac_ota.spice build/sim/hormac_ota.spice hormac_ota $@
 
 # CHECKS
 check: all pydeps
