@@ -1,9 +1,9 @@
 HORMAC input-referred noise estimate: .noise of the sampling and the hold configurations
 * ngspice has no periodic noise analysis, so the figure is an estimate: the sampled noise is the integrated noise
 * across the sampling capacitors with every switch of the sampling phase closed, and the hold noise is the
-* integrated differential output noise of the hold phase divided by the stage gain of 2. Both run at 125 C.
-* The hold noise is integrated from 1 kHz to 10 GHz and the sampled noise from 1 kHz to 100 GHz, above the
-* bandwidth of the sampling switches.
+* integrated noise that the next stage freezes on its own sampling capacitors, divided by the stage gain of 2.
+* Both are charge-weighted over the capacitors of a side and both run at 125 C. The hold noise is integrated from
+* 1 kHz to 10 GHz and the sampled noise from 1 kHz to 100 GHz, above the bandwidth of the switches.
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -74,6 +74,9 @@ xh_cap_pa h_next_pa h_cmi cap_cmim w=12.9u l=12.9u m=1
 xh_cap_pb h_next_pb h_cmi cap_cmim w=12.9u l=12.9u m=1
 xh_cap_na h_next_na h_cmi cap_cmim w=12.9u l=12.9u m=1
 xh_cap_nb h_next_nb h_cmi cap_cmim w=12.9u l=12.9u m=1
+* Charge-weighted voltage across the next stage's capacitors, differential: what its sampling edge freezes. The
+* four capacitors are equal and share their bottom plate, so each side's figure is the mean of its two top plates.
+eh_sample h_sample 0 value={(V(h_next_pa) + V(h_next_pb) - V(h_next_na) - V(h_next_nb)) / 2}
 * ph2 is high at the amplifier, so the refresh capacitors sit on the outputs and cmc. The averaged refresh path
 * sets the output common mode at DC, and the summing nodes reach vcmi only at DC.
 xh_ota h_xn h_xp h_outp h_outn h_cm h_cmc off on on off pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
@@ -97,7 +100,7 @@ print cm_in cm_out > noise_op.txt
 * Each noise run leaves its integrated plot (noise2, then noise4) as the current one.
 noise v(s_sample) vs_inp_src dec 20 1k 100g 1
 print all > noise_sampling.txt
-noise v(h_outp, h_outn) vh_refp_src dec 20 1k 10g 1
+noise v(h_sample) vh_refp_src dec 20 1k 10g 1
 print all > noise_hold.txt
 .endc
 .end

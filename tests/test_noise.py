@@ -1,4 +1,6 @@
 import math
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -202,3 +204,12 @@ def test_post_fails_on_a_missing_listing(tmp_path, monkeypatch):
     (tmp_path / "noise_op.txt").write_text("cm_in = 0.3\ncm_out = 0.6\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main() == 1
+
+
+def test_charge_weighted_reading_of_a_known_rc(tmp_path):
+    deck = Path(__file__).parent / "cases" / "charge_weighted_rc.sp"
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    total, devices = noise.integrated_contributions(noise.read_listing(tmp_path / "charge_weighted_rc.txt"))
+    assert total == pytest.approx(noise.kt_over_c(1e-12, 125), rel=0.01)
+    assert sorted(devices) == ["rfirst", "rsecond", "rshared"]
