@@ -57,37 +57,38 @@ let idd_ua = -i(vdd) * 1e6
 let ota_ua = (@n.xota.xmt1.nsg13_lv_pmos[ids] + @n.xota.xmtf.nsg13_lv_pmos[ids]) * 1e6
 print in_cm_v out_cm_v v1_cm_v v2_cm_v idd_ua
 
-* smallest VDS - Vdsat of the gain devices
-let margins = vector(22)
-let margins[0] = @n.xota.xm1p.nsg13_lv_pmos[vsat]
-let margins[1] = @n.xota.xm1n.nsg13_lv_pmos[vsat]
-let margins[2] = @n.xota.xmfp.nsg13_lv_pmos[vsat]
-let margins[3] = @n.xota.xmfn.nsg13_lv_pmos[vsat]
-let margins[4] = @n.xota.xmfcp.nsg13_lv_pmos[vsat]
-let margins[5] = @n.xota.xmfcn.nsg13_lv_pmos[vsat]
-let margins[6] = @n.xota.xmsp.nsg13_lv_nmos[vsat]
-let margins[7] = @n.xota.xmsn.nsg13_lv_nmos[vsat]
-let margins[8] = @n.xota.xmncp.nsg13_lv_nmos[vsat]
-let margins[9] = @n.xota.xmncn.nsg13_lv_nmos[vsat]
-let margins[10] = @n.xota.xmpcp.nsg13_lv_pmos[vsat]
-let margins[11] = @n.xota.xmpcn.nsg13_lv_pmos[vsat]
-let margins[12] = @n.xota.xmpip.nsg13_lv_pmos[vsat]
-let margins[13] = @n.xota.xmpin.nsg13_lv_pmos[vsat]
-let margins[14] = @n.xota.xm2p.nsg13_lv_nmos[vsat]
-let margins[15] = @n.xota.xm2n.nsg13_lv_nmos[vsat]
-let margins[16] = @n.xota.xmpl2p.nsg13_lv_pmos[vsat]
-let margins[17] = @n.xota.xmpl2n.nsg13_lv_pmos[vsat]
-let margins[18] = @n.xota.xm3p.nsg13_lv_nmos[vsat]
-let margins[19] = @n.xota.xm3n.nsg13_lv_nmos[vsat]
-let margins[20] = @n.xota.xmp3p.nsg13_lv_pmos[vsat]
-let margins[21] = @n.xota.xmp3n.nsg13_lv_pmos[vsat]
-let headroom = vecmin(margins)
-let headroom_mv = headroom * 1000
+* VDS - Vdsat OF THE GAIN DEVICES
+* The post step prints the smallest with its device.
+let margin_m1p = @n.xota.xm1p.nsg13_lv_pmos[vsat]
+let margin_m1n = @n.xota.xm1n.nsg13_lv_pmos[vsat]
+let margin_mfp = @n.xota.xmfp.nsg13_lv_pmos[vsat]
+let margin_mfn = @n.xota.xmfn.nsg13_lv_pmos[vsat]
+let margin_mfcp = @n.xota.xmfcp.nsg13_lv_pmos[vsat]
+let margin_mfcn = @n.xota.xmfcn.nsg13_lv_pmos[vsat]
+let margin_msp = @n.xota.xmsp.nsg13_lv_nmos[vsat]
+let margin_msn = @n.xota.xmsn.nsg13_lv_nmos[vsat]
+let margin_mncp = @n.xota.xmncp.nsg13_lv_nmos[vsat]
+let margin_mncn = @n.xota.xmncn.nsg13_lv_nmos[vsat]
+let margin_mpcp = @n.xota.xmpcp.nsg13_lv_pmos[vsat]
+let margin_mpcn = @n.xota.xmpcn.nsg13_lv_pmos[vsat]
+let margin_mpip = @n.xota.xmpip.nsg13_lv_pmos[vsat]
+let margin_mpin = @n.xota.xmpin.nsg13_lv_pmos[vsat]
+let margin_m2p = @n.xota.xm2p.nsg13_lv_nmos[vsat]
+let margin_m2n = @n.xota.xm2n.nsg13_lv_nmos[vsat]
+let margin_mpl2p = @n.xota.xmpl2p.nsg13_lv_pmos[vsat]
+let margin_mpl2n = @n.xota.xmpl2n.nsg13_lv_pmos[vsat]
+let margin_m3p = @n.xota.xm3p.nsg13_lv_nmos[vsat]
+let margin_m3n = @n.xota.xm3n.nsg13_lv_nmos[vsat]
+let margin_mp3p = @n.xota.xmp3p.nsg13_lv_pmos[vsat]
+let margin_mp3n = @n.xota.xmp3n.nsg13_lv_pmos[vsat]
+print margin_m1p margin_m1n margin_mfp margin_mfn margin_mfcp margin_mfcn margin_msp margin_msn margin_mncp margin_mncn margin_mpcp margin_mpcn margin_mpip margin_mpin margin_m2p margin_m2n margin_mpl2p margin_mpl2n margin_m3p margin_m3n margin_mp3p margin_mp3n > ota_ac_margins.txt
 let tails = vector(2)
 let tails[0] = @n.xota.xmt2.nsg13_lv_nmos[vsat]
 let tails[1] = @n.xota.xmt2i.nsg13_lv_nmos[vsat]
 let tail2_margin_mv = 1000 * vecmin(tails)
-print headroom_mv tail2_margin_mv
+print tail2_margin_mv
+let stage3_ua = (@n.xota.xm3p.nsg13_lv_nmos[ids] + @n.xota.xm3n.nsg13_lv_nmos[ids]) * 1e6
+print stage3_ua
 echo "branch currents in uA"
 print @n.xota.xmt1.nsg13_lv_pmos[ids]*1e6 @n.xota.xmtf.nsg13_lv_pmos[ids]*1e6 @n.xota.xm2p.nsg13_lv_nmos[ids]*1e6 @n.xota.xm3p.nsg13_lv_nmos[ids]*1e6 @n.xota.xmsp.nsg13_lv_nmos[ids]*1e6
 wrdata ota_ac_op.txt in_cm_v out_cm_v

@@ -27,23 +27,36 @@ def read_common_mode(path):
     return data[0, 1], data[0, 3]
 
 
+def smallest_margin(margins):
+    """(device, volts) of the gain device with the smallest VDS - Vdsat, from {'margin_DEVICE': volts}."""
+    devices = {name.removeprefix("margin_"): value for name, value in margins.items() if name.startswith("margin_")}
+    if not devices or len(devices) != len(margins):
+        raise ValueError("the margins file holds no margin_DEVICE values, or other values")
+    if not all(np.isfinite(value) for value in devices.values()):
+        raise ValueError("a VDS - Vdsat margin is not a number")
+    device = min(devices, key=devices.get)
+    return device, devices[device]
+
+
 def summarize(freq, response):
-    """Figures of an open-loop response: DC gain, unity-gain frequency and the right-half-plane zero ratio."""
-    ugf = polezero.unity_gain_frequency(freq, response)
+    """Figures of an open-loop response: DC gain, and the fitted poles, zeros and unity-gain frequency."""
     band = freq <= FIT_LIMIT_HZ
-    result = polezero.fit(freq[band], response[band])
-    zeros = [z for z in result["zeros_hz"] if abs(z) >= freq[0]]
-    poles = [p for p in result["poles_hz"] if abs(p) >= freq[0]]
+    fitted = polezero.fit(freq[band], response[band])
+    ugf = polezero.fitted_unity_gain_frequency(fitted, freq[0], FIT_LIMIT_HZ)
+    zeros = [z for z in fitted["zeros_hz"] if abs(z) >= freq[0]]
+    poles = [p for p in fitted["poles_hz"] if abs(p) >= freq[0]]
     rhp = polezero.lowest_rhp_zero(zeros, FIT_LIMIT_HZ)
     return {"gain_db": 20 * np.log10(abs(response[0])), "ugf_hz": ugf, "rhp_zero_hz": rhp,
             "rhp_zero_ratio": abs(rhp) / ugf if rhp is not None else NO_ZERO_RATIO,
-            "poles_hz": poles, "zeros_hz": zeros, "order": result["order"], "error": result["error"]}
+            "poles_hz": poles, "zeros_hz": zeros, "order": fitted["order"],
+            "magnitude_error_db": fitted["magnitude_error_db"], "phase_error_deg": fitted["phase_error_deg"]}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         input_cm, output_cm = read_common_mode(folder / "ota_ac_op.txt")
+        device, margin = smallest_margin(wavefile.read_values(folder / "ota_ac_margins.txt"))
         freq, response = read_response(folder / "ota_ac.txt")
         figures = summarize(freq, response)
     except (OSError, ValueError, polezero.FitError) as error:
@@ -52,12 +65,19 @@ def main():
 
     print(f"input_cm_error_mv = {1000 * (input_cm - INPUT_CM):.2f}")
     print(f"output_cm_error_mv = {1000 * (output_cm - OUTPUT_CM):.2f}")
+    print(f"headroom_mv = {1000 * margin:.1f}")
+    print(f"smallest VDS - Vdsat on X{device.upper()}")
     print(f"gain_db = {figures['gain_db']:.2f}")
     print(f"ugf_mhz = {figures['ugf_hz'] / 1e6:.3f}")
     print(f"rhp_zero_ratio = {figures['rhp_zero_ratio']:.2f}")
     if figures["rhp_zero_hz"] is None:
         print(f"no right-half-plane zero below {FIT_LIMIT_HZ / 1e9:g} GHz; ratio printed as {NO_ZERO_RATIO:g}")
-    print(f"fit of order {figures['order']} up to {FIT_LIMIT_HZ / 1e9:g} GHz, worst relative error {figures['error']:.2e}")
+    else:
+        print(f"rhp_zero_mhz = {abs(figures['rhp_zero_hz']) / 1e6:.1f}")
+    print(f"fit_order = {figures['order']}")
+    print(f"fit_poles = {len(figures['poles_hz'])}")
+    print(f"fit_magnitude_error_db = {figures['magnitude_error_db']:.3f}")
+    print(f"fit_phase_error_deg = {figures['phase_error_deg']:.3f}")
     for kind in ("poles", "zeros"):
         for value in figures[f"{kind}_hz"]:
             print(f"{kind[:-1]} {value.real / 1e6:+.4g} {value.imag / 1e6:+.4g}j MHz")
