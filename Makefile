@@ -10,7 +10,7 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 
-.PHONY: all netlists symbols rtl check stage signoff clean
+.PHONY: all netlists symbols rtl check stage signoff mismatch-loop clean
 all: netlists rtl
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -51,6 +51,11 @@ stage: all
 
 signoff: all
 	signoff run signoff/hormac.toml
+
+# AMPLIFIER OVER MISMATCH: loop and ota_ac over the ten fixed seeds at tt, too long for CI
+mismatch-loop: all
+	signoff sim -j 2 --out build/signoff/mismatch-loop signoff/hormac.toml loop ota_ac --corner tt --samples 10
+	$(PYTHON) -m hormac.mismatch build/signoff/mismatch-loop
 
 clean:
 	rm -rf build

@@ -24,80 +24,80 @@ C {iopin.sym} -400 640 0 0 {name=p17 lab=v1ref}
 C {iopin.sym} -400 680 0 0 {name=p18 lab=cmref}
 C {iopin.sym} -400 720 0 0 {name=p19 lab=vdd}
 C {iopin.sym} -400 760 0 0 {name=p20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT1 l=1u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT1 l=1u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=s1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {tail 30 uA, 12 pbias fingers, L 1u for rout} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1P l=0.25u w=26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 37.5 uA, 15 pbias fingers, L 1u for rout} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1P l=0.25u w=32.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=s1}
-T {gm1 300 uS at 15 uA, short L for Cp} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M1N l=0.25u w=26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gm1 about 375 uS at 19 uA for noise, short L for Cp} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M1N l=0.25u w=32.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=s1}
-T {gm1 300 uS at 15 uA, short L for Cp} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSP l=1u w=21.84u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm1 about 375 uS at 19 uA for noise, short L for Cp} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSP l=1u w=27.3u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=rsp}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {fold sink 30 uA, whole tail, 12x the two-finger replica, wide for headroom at 125 C} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RSP w=0.5e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {fold sink 37.5 uA, whole tail, 15x the two-finger replica, wide for headroom at 125 C} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RSP w=0.625e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 sig_type=std_logic lab=rsp}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {3.3k degeneration, 0.1 V drop} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSN l=1u w=21.84u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.6k degeneration, 0.1 V drop, 1/15 of the replica's} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSN l=1u w=27.3u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l19 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1480 0 0 0 {name=l20 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 sig_type=std_logic lab=rsn}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {fold sink 30 uA, whole tail, 12x the two-finger replica, wide for headroom at 125 C} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RSN w=0.5e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {fold sink 37.5 uA, whole tail, 15x the two-finger replica, wide for headroom at 125 C} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RSN w=0.625e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l23 sig_type=std_logic lab=rsn}
 C {lab_pin.sym} 1800 30 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {3.3k degeneration, 0.1 V drop} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNCP l=0.5u w=15.9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.6k degeneration, 0.1 V drop, 1/15 of the replica's} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNCP l=0.5u w=19.9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l25 sig_type=std_logic lab=v1p}
 C {lab_pin.sym} 2080 0 0 0 {name=l26 sig_type=std_logic lab=ncasc}
 C {lab_pin.sym} 2120 30 0 0 {name=l27 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2120 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {fold cascode 15 uA, 6 fingers of the ncasc diode, low Vdsat} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPCP l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fold cascode 19 uA, wider fingers than the ncasc diode for low Vdsat} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPCP l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l29 sig_type=std_logic lab=v1p}
 C {lab_pin.sym} -20 220 0 0 {name=l30 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 20 190 0 0 {name=l31 sig_type=std_logic lab=plp}
 C {lab_pin.sym} 20 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {load cascode 15 uA, wide for the lower pcasc} 40 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=MPIP l=1.5u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load cascode 19 uA, wide for the lower pcasc} 40 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=MPIP l=1.5u w=7.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 250 0 0 {name=l33 sig_type=std_logic lab=plp}
 C {lab_pin.sym} 280 220 0 0 {name=l34 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 320 190 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 220 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {whole load 15 uA from CMFB1, 6 times MPD1, low gm for noise} 340 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MNCN l=0.5u w=15.9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {whole load 19 uA from CMFB1, 7.5 times MPD1, low gm for noise} 340 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MNCN l=0.5u w=19.9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 190 0 0 {name=l37 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 580 220 0 0 {name=l38 sig_type=std_logic lab=ncasc}
 C {lab_pin.sym} 620 250 0 0 {name=l39 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 620 220 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {fold cascode 15 uA, 6 fingers of the ncasc diode, low Vdsat} 640 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=MPCN l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fold cascode 19 uA, wider fingers than the ncasc diode for low Vdsat} 640 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=MPCN l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 250 0 0 {name=l41 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 880 220 0 0 {name=l42 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 920 190 0 0 {name=l43 sig_type=std_logic lab=pln}
 C {lab_pin.sym} 920 220 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {load cascode 15 uA, wide for the lower pcasc} 940 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 220 0 0 {name=MPIN l=1.5u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load cascode 19 uA, wide for the lower pcasc} 940 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 220 0 0 {name=MPIN l=1.5u w=7.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 250 0 0 {name=l45 sig_type=std_logic lab=pln}
 C {lab_pin.sym} 1180 220 0 0 {name=l46 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 1220 190 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 220 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {whole load 15 uA from CMFB1, 6 times MPD1, low gm for noise} 1240 260 0 0 0.2 0.2 {}
+T {whole load 19 uA from CMFB1, 7.5 times MPD1, low gm for noise} 1240 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=MDA1 l=0.5u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 190 0 0 {name=l49 sig_type=std_logic lab=cmx}
 C {lab_pin.sym} 1480 220 0 0 {name=l50 sig_type=std_logic lab=v1p}
@@ -158,36 +158,18 @@ C {lab_pin.sym} 1780 440 0 0 {name=l86 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 1820 470 0 0 {name=l87 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1820 440 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {gm2 600 uS at 30 uA, unit fingers match M2R} 1840 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=MT2 l=1u w=8.88u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=MT2 l=1u w=11.1u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 410 0 0 {name=l89 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2080 440 0 0 {name=l90 sig_type=std_logic lab=nf}
+C {lab_pin.sym} 2080 440 0 0 {name=l90 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 2120 470 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 440 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {fixed tail, 12 times MNF, tracks the PMOS loads} 2140 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MPF l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 0 {name=l93 sig_type=std_logic lab=nf}
-C {lab_pin.sym} -20 660 0 0 {name=l94 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 20 630 0 0 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 660 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {fixed-tail reference 2.5 uA from pbias} 40 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 660 0 0 {name=MCF l=0.5u w=2.058u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 630 0 0 {name=l97 sig_type=std_logic lab=nf}
-C {lab_pin.sym} 280 660 0 0 {name=l98 sig_type=std_logic lab=v1ref}
-C {lab_pin.sym} 320 690 0 0 {name=l99 sig_type=std_logic lab=df}
-C {lab_pin.sym} 320 660 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {two M2 fingers, hold MNF at the tail VDS} 340 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MNF l=1u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 0 {name=l101 sig_type=std_logic lab=df}
-C {lab_pin.sym} 580 660 0 0 {name=l102 sig_type=std_logic lab=nf}
-C {lab_pin.sym} 620 690 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 660 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {one tail finger} 640 700 0 0 0.2 0.2 {}
+T {second CMFB2 tail; as a fixed tail it left MT2I a small difference of large currents, and mismatch moved stage 3} 2140 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MT2I l=1u w=8.88u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 0 {name=l105 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 880 660 0 0 {name=l106 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 920 690 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 660 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {CMFB2 tail, 6 times MN2D} 940 700 0 0 0.2 0.2 {}
+T {CMFB2 tail, 3 times MN2D} 940 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 660 0 0 {name=MPL2P l=1u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 0 {name=l109 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1180 660 0 0 {name=l110 sig_type=std_logic lab=pbias}
@@ -208,36 +190,36 @@ C {sg13g2_pr/cap_cmim.sym} 2100 660 0 0 {name=CM2N model=cap_cmim w=23.09e-6 l=2
 C {lab_pin.sym} 2100 630 0 0 {name=l119 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 2100 690 0 0 {name=l120 sig_type=std_logic lab=v1n}
 T {Cm2 0.8 pF} 2140 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MTF l=1u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MTF l=1u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 910 0 0 {name=l121 sig_type=std_logic lab=sf}
 C {lab_pin.sym} -20 880 0 0 {name=l122 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 850 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 880 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {tail 30 uA} 40 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 880 0 0 {name=MFP l=0.25u w=26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 37.5 uA, copy of MT1} 40 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 880 0 0 {name=MFP l=0.25u w=32.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 910 0 0 {name=l125 sig_type=std_logic lab=ffp}
 C {lab_pin.sym} 280 880 0 0 {name=l126 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 320 850 0 0 {name=l127 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 320 880 0 0 {name=l128 sig_type=std_logic lab=vdd}
-T {input-device fingers, bulk at vdd for headroom} 340 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MFN l=0.25u w=26u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of M1P so gmf tracks gm1, bulk at vdd for headroom} 340 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MFN l=0.25u w=32.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 910 0 0 {name=l129 sig_type=std_logic lab=ffn}
 C {lab_pin.sym} 580 880 0 0 {name=l130 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 850 0 0 {name=l131 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 620 880 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {input-device fingers, bulk at vdd for headroom} 640 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 880 0 0 {name=MFCP l=0.25u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of M1N so gmf tracks gm1, bulk at vdd for headroom} 640 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 880 0 0 {name=MFCP l=0.25u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 910 0 0 {name=l133 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 880 880 0 0 {name=l134 sig_type=std_logic lab=ffcasc}
 C {lab_pin.sym} 920 850 0 0 {name=l135 sig_type=std_logic lab=ffp}
 C {lab_pin.sym} 920 880 0 0 {name=l136 sig_type=std_logic lab=ffp}
-T {cascode keeps ff drain off V2, wide for headroom} 940 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MFCN l=0.25u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode keeps the gate-drain capacitance of MFP off V2; without it the X-to-V2 gain multiplies it and beta collapses below 10 kHz} 940 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MFCN l=0.25u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 910 0 0 {name=l137 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1180 880 0 0 {name=l138 sig_type=std_logic lab=ffcasc}
 C {lab_pin.sym} 1220 850 0 0 {name=l139 sig_type=std_logic lab=ffn}
 C {lab_pin.sym} 1220 880 0 0 {name=l140 sig_type=std_logic lab=ffn}
-T {cascode keeps ff drain off V2, wide for headroom} 1240 920 0 0 0.2 0.2 {}
+T {cascode keeps the gate-drain capacitance of MFN off V2; without it the X-to-V2 gain multiplies it and beta collapses below 10 kHz} 1240 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 880 0 0 {name=M3P l=0.5u w=3.63u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 850 0 0 {name=l141 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1480 880 0 0 {name=l142 sig_type=std_logic lab=v2p}
@@ -262,52 +244,52 @@ C {lab_pin.sym} -20 1100 0 0 {name=l154 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 20 1070 0 0 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1100 0 0 {name=l156 sig_type=std_logic lab=vdd}
 T {28 uA source, 11 fingers of the cmref diode} 40 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CM1P model=cap_cmim w=30.55e-6 l=30.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CM1P model=cap_cmim w=40.4e-6 l=40.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1070 0 0 {name=l157 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 300 1130 0 0 {name=l158 sig_type=std_logic lab=v1n}
-T {Cm1 1.4 pF, crossed} 340 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CM1N model=cap_cmim w=30.55e-6 l=30.55e-6 m=1 spiceprefix=X}
+T {Cm1 2.45 pF, crossed, as large as ss_hot settling allows for noise} 340 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CM1N model=cap_cmim w=40.4e-6 l=40.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 0 {name=l159 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 600 1130 0 0 {name=l160 sig_type=std_logic lab=v1p}
-T {Cm1 1.4 pF, crossed} 640 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1100 0 0 {name=RZP w=0.5e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Cm1 2.45 pF, crossed, as large as ss_hot settling allows for noise} 640 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1100 0 0 {name=RZP w=0.5e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1070 0 0 {name=l161 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 900 1130 0 0 {name=l162 sig_type=std_logic lab=zp}
-T {moves the right-half-plane zero} 940 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RZN w=0.5e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 kohm, moves the right-half-plane zero; more adds noise} 940 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RZN w=0.5e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l163 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 1130 0 0 {name=l164 sig_type=std_logic lab=zn}
-T {moves the right-half-plane zero} 1240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MR3P l=0.5u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 kohm, moves the right-half-plane zero; more adds noise} 1240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MR3P l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 0 {name=l165 sig_type=std_logic lab=cm2r}
 C {lab_pin.sym} 1480 1100 0 0 {name=l166 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1520 1130 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1100 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {1/11 replica of M3P} 1540 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MR3N l=0.5u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/5.5 replica of M3P, two fingers to halve its mismatch} 1540 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MR3N l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 0 {name=l169 sig_type=std_logic lab=cm2r}
 C {lab_pin.sym} 1780 1100 0 0 {name=l170 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1820 1130 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1100 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {1/11 replica of M3N} 1840 1140 0 0 0.2 0.2 {}
+T {1/5.5 replica of M3N, two fingers to halve its mismatch} 1840 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1100 0 0 {name=MP2D l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1130 0 0 {name=l173 sig_type=std_logic lab=cm2d}
 C {lab_pin.sym} 2080 1100 0 0 {name=l174 sig_type=std_logic lab=cm2d}
 C {lab_pin.sym} 2120 1070 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1100 0 0 {name=l176 sig_type=std_logic lab=vdd}
-T {replica sum, 4.4 uA} 2140 1140 0 0 0.2 0.2 {}
+T {replica sum, about 10 uA} 2140 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP2M l=1u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 0 {name=l177 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} -20 1320 0 0 {name=l178 sig_type=std_logic lab=cm2d}
 C {lab_pin.sym} 20 1290 0 0 {name=l179 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1320 0 0 {name=l180 sig_type=std_logic lab=vdd}
 T {9:8, cancels the replica's lower VDS} 40 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MN2D l=1u w=1.48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MN2D l=1u w=2.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1290 0 0 {name=l181 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 280 1320 0 0 {name=l182 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 320 1350 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1320 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {replica sum, drives the CMFB2 tail} 340 1360 0 0 0.2 0.2 {}
+T {replica sum, drives both stage-2 tails, 4 fingers for matching} 340 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MC2D l=0.5u w=4.117u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1290 0 0 {name=l185 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 580 1320 0 0 {name=l186 sig_type=std_logic lab=v1ref}
@@ -523,12 +505,6 @@ C {lab_pin.sym} 900 2670 0 0 {name=l330 sig_type=std_logic lab=vss}
 C {capa.sym} 1200 2640 0 0 {name=CW24 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1200 2610 0 0 {name=l331 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1200 2670 0 0 {name=l332 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2640 0 0 {name=CW25 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1500 2610 0 0 {name=l333 sig_type=std_logic lab=nf}
-C {lab_pin.sym} 1500 2670 0 0 {name=l334 sig_type=std_logic lab=vss}
-C {capa.sym} 1800 2640 0 0 {name=CW26 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1800 2610 0 0 {name=l335 sig_type=std_logic lab=df}
-C {lab_pin.sym} 1800 2670 0 0 {name=l336 sig_type=std_logic lab=vss}
 C {capa.sym} 2100 2640 0 0 {name=CW27 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2100 2610 0 0 {name=l337 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 2100 2670 0 0 {name=l338 sig_type=std_logic lab=vss}
