@@ -160,10 +160,28 @@ C {lab_pin.sym} 1820 440 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {gm2 600 uS at 30 uA, unit fingers match M2R} 1840 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=MT2 l=1u w=11.1u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 410 0 0 {name=l89 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 2080 440 0 0 {name=l90 sig_type=std_logic lab=cm2}
+C {lab_pin.sym} 2080 440 0 0 {name=l90 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 2120 470 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 440 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {second CMFB2 tail; as a fixed tail it left MT2I a small difference of large currents, and mismatch moved stage 3} 2140 480 0 0 0.2 0.2 {}
+T {fixed tail, 3.75 times MNF, tracks the PMOS loads} 2140 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MPF l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 0 {name=l93 sig_type=std_logic lab=nf}
+C {lab_pin.sym} -20 660 0 0 {name=l94 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 630 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 660 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {fixed-tail reference 10 uA from pbias, four fingers for matching} 40 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 660 0 0 {name=MCF l=0.5u w=8.232u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 630 0 0 {name=l97 sig_type=std_logic lab=nf}
+C {lab_pin.sym} 280 660 0 0 {name=l98 sig_type=std_logic lab=v1ref}
+C {lab_pin.sym} 320 690 0 0 {name=l99 sig_type=std_logic lab=df}
+C {lab_pin.sym} 320 660 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {eight M2 fingers, hold MNF at the tail VDS} 340 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MNF l=1u w=2.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 0 {name=l101 sig_type=std_logic lab=df}
+C {lab_pin.sym} 580 660 0 0 {name=l102 sig_type=std_logic lab=nf}
+C {lab_pin.sym} 620 690 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 660 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {four tail fingers; MT2I carries what is left of the load currents, so MT2 must match well} 640 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MT2I l=1u w=8.88u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 0 {name=l105 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 880 660 0 0 {name=l106 sig_type=std_logic lab=cm2}
@@ -252,14 +270,14 @@ C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CM1N model=cap_cmim w=40.4e-6 l=40
 C {lab_pin.sym} 600 1070 0 0 {name=l159 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 600 1130 0 0 {name=l160 sig_type=std_logic lab=v1p}
 T {Cm1 2.45 pF, crossed, as large as ss_hot settling allows for noise} 640 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1100 0 0 {name=RZP w=0.5e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 1100 0 0 {name=RZP w=0.5e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1070 0 0 {name=l161 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 900 1130 0 0 {name=l162 sig_type=std_logic lab=zp}
-T {2 kohm, moves the right-half-plane zero; more adds noise} 940 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RZN w=0.5e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1 kohm, moves the right-half-plane zero; more leaves a slow doublet in the settling} 940 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RZN w=0.5e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l163 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 1130 0 0 {name=l164 sig_type=std_logic lab=zn}
-T {2 kohm, moves the right-half-plane zero; more adds noise} 1240 1140 0 0 0.2 0.2 {}
+T {1 kohm, moves the right-half-plane zero; more leaves a slow doublet in the settling} 1240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MR3P l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 0 {name=l165 sig_type=std_logic lab=cm2r}
 C {lab_pin.sym} 1480 1100 0 0 {name=l166 sig_type=std_logic lab=v2p}
@@ -289,7 +307,7 @@ C {lab_pin.sym} 320 1290 0 0 {name=l181 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 280 1320 0 0 {name=l182 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 320 1350 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1320 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {replica sum, drives both stage-2 tails, 4 fingers for matching} 340 1360 0 0 0.2 0.2 {}
+T {replica sum, drives the CMFB2 tail, 4 fingers for matching} 340 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MC2D l=0.5u w=4.117u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1290 0 0 {name=l185 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 580 1320 0 0 {name=l186 sig_type=std_logic lab=v1ref}
@@ -505,6 +523,12 @@ C {lab_pin.sym} 900 2670 0 0 {name=l330 sig_type=std_logic lab=vss}
 C {capa.sym} 1200 2640 0 0 {name=CW24 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1200 2610 0 0 {name=l331 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1200 2670 0 0 {name=l332 sig_type=std_logic lab=vss}
+C {capa.sym} 1500 2640 0 0 {name=CW25 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1500 2610 0 0 {name=l333 sig_type=std_logic lab=nf}
+C {lab_pin.sym} 1500 2670 0 0 {name=l334 sig_type=std_logic lab=vss}
+C {capa.sym} 1800 2640 0 0 {name=CW26 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1800 2610 0 0 {name=l335 sig_type=std_logic lab=df}
+C {lab_pin.sym} 1800 2670 0 0 {name=l336 sig_type=std_logic lab=vss}
 C {capa.sym} 2100 2640 0 0 {name=CW27 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2100 2610 0 0 {name=l337 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 2100 2670 0 0 {name=l338 sig_type=std_logic lab=vss}

@@ -9,7 +9,7 @@ from hormac import loop
 # loop name: (control net, instances whose pins on it are the loop's loads)
 LOOPS = {
     "cmfb1": ("cm1", ["XMPIP", "XMPIN"]),
-    "cmfb2": ("cm2", ["XMT2", "XMT2I"]),
+    "cmfb2": ("cm2", ["XMT2I"]),
     "sccmfb": ("cmc", ["XMP3P", "XMP3N"]),
 }
 
