@@ -67,12 +67,12 @@ C {lab_pin.sym} -20 220 0 0 {name=l32 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 20 250 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 220 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {mirror} 40 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=MP2 l=2.8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=MP2 l=2.8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 250 0 0 {name=l35 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 280 220 0 0 {name=l36 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 320 190 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 220 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {weak diode, load VSD 0.34 V} 340 260 0 0 0.2 0.2 {}
+T {weak diode, sets pcasc so the stage-1 load keeps 60 mV above Vdsat} 340 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 220 0 0 {name=MP3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 250 0 0 {name=l39 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 580 220 0 0 {name=l40 sig_type=std_logic lab=pbias}
@@ -118,11 +118,11 @@ C {lab_pin.sym} 320 410 0 0 {name=l65 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 280 440 0 0 {name=l66 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 320 470 0 0 {name=l67 sig_type=std_logic lab=r4}
 C {lab_pin.sym} 320 440 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {two sink fingers, 1/12 of the sink} 340 480 0 0 0.2 0.2 {}
+T {two sink fingers, 1/15 of the sink} 340 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 440 0 0 {name=R4 w=0.5e-6 l=77.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 410 0 0 {name=l69 sig_type=std_logic lab=r4}
 C {lab_pin.sym} 600 470 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {12x sink degeneration} 640 480 0 0 0.2 0.2 {}
+T {15x sink degeneration} 640 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 440 0 0 {name=MP5A l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 0 {name=l71 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 880 440 0 0 {name=l72 sig_type=std_logic lab=pbias}

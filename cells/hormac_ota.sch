@@ -68,12 +68,12 @@ C {lab_pin.sym} 2080 0 0 0 {name=l26 sig_type=std_logic lab=ncasc}
 C {lab_pin.sym} 2120 30 0 0 {name=l27 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2120 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {fold cascode 19 uA, wider fingers than the ncasc diode for low Vdsat} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPCP l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPCP l=0.5u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l29 sig_type=std_logic lab=v1p}
 C {lab_pin.sym} -20 220 0 0 {name=l30 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 20 190 0 0 {name=l31 sig_type=std_logic lab=plp}
 C {lab_pin.sym} 20 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {load cascode 19 uA, wide for the lower pcasc} 40 260 0 0 0.2 0.2 {}
+T {load cascode 19 uA, 5 um fingers; as one 25 um finger its threshold sat 50 mV higher} 40 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=MPIP l=1.5u w=7.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 250 0 0 {name=l33 sig_type=std_logic lab=plp}
 C {lab_pin.sym} 280 220 0 0 {name=l34 sig_type=std_logic lab=cm1}
@@ -86,12 +86,12 @@ C {lab_pin.sym} 580 220 0 0 {name=l38 sig_type=std_logic lab=ncasc}
 C {lab_pin.sym} 620 250 0 0 {name=l39 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 620 220 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {fold cascode 19 uA, wider fingers than the ncasc diode for low Vdsat} 640 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=MPCN l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 220 0 0 {name=MPCN l=0.5u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 250 0 0 {name=l41 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 880 220 0 0 {name=l42 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 920 190 0 0 {name=l43 sig_type=std_logic lab=pln}
 C {lab_pin.sym} 920 220 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {load cascode 19 uA, wide for the lower pcasc} 940 260 0 0 0.2 0.2 {}
+T {load cascode 19 uA, 5 um fingers; as one 25 um finger its threshold sat 50 mV higher} 940 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 220 0 0 {name=MPIN l=1.5u w=7.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 250 0 0 {name=l45 sig_type=std_logic lab=pln}
 C {lab_pin.sym} 1180 220 0 0 {name=l46 sig_type=std_logic lab=cm1}
@@ -163,25 +163,25 @@ C {lab_pin.sym} 2120 410 0 0 {name=l89 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 2080 440 0 0 {name=l90 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 2120 470 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 440 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {fixed tail, 3.75 times MNF, tracks the PMOS loads} 2140 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MPF l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed tail, 15 times MNF, tracks the PMOS loads} 2140 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MPF l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 0 {name=l93 sig_type=std_logic lab=nf}
 C {lab_pin.sym} -20 660 0 0 {name=l94 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 630 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 660 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {fixed-tail reference 10 uA from pbias, four fingers for matching} 40 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 660 0 0 {name=MCF l=0.5u w=8.232u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed-tail reference 2.5 uA from pbias} 40 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 660 0 0 {name=MCF l=0.5u w=2.058u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l97 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 280 660 0 0 {name=l98 sig_type=std_logic lab=v1ref}
 C {lab_pin.sym} 320 690 0 0 {name=l99 sig_type=std_logic lab=df}
 C {lab_pin.sym} 320 660 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {eight M2 fingers, hold MNF at the tail VDS} 340 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MNF l=1u w=2.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two M2 fingers, hold MNF at the tail VDS} 340 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=MNF l=1u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 630 0 0 {name=l101 sig_type=std_logic lab=df}
 C {lab_pin.sym} 580 660 0 0 {name=l102 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 620 690 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 660 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {four tail fingers; MT2I carries what is left of the load currents, so MT2 must match well} 640 700 0 0 0.2 0.2 {}
+T {one tail finger} 640 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=MT2I l=1u w=8.88u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 0 {name=l105 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 880 660 0 0 {name=l106 sig_type=std_logic lab=cm2}
