@@ -262,14 +262,14 @@ C {lab_pin.sym} -20 1100 0 0 {name=l154 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 20 1070 0 0 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1100 0 0 {name=l156 sig_type=std_logic lab=vdd}
 T {28 uA source, 11 fingers of the cmref diode} 40 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CM1P model=cap_cmim w=40.4e-6 l=40.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CM1P model=cap_cmim w=41.6e-6 l=41.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1070 0 0 {name=l157 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 300 1130 0 0 {name=l158 sig_type=std_logic lab=v1n}
-T {Cm1 2.45 pF, crossed, as large as ss_hot settling allows for noise} 340 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CM1N model=cap_cmim w=40.4e-6 l=40.4e-6 m=1 spiceprefix=X}
+T {Cm1 2.6 pF, crossed, as large as ss_hot settling allows for noise} 340 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CM1N model=cap_cmim w=41.6e-6 l=41.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 0 {name=l159 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 600 1130 0 0 {name=l160 sig_type=std_logic lab=v1p}
-T {Cm1 2.45 pF, crossed, as large as ss_hot settling allows for noise} 640 1140 0 0 0.2 0.2 {}
+T {Cm1 2.6 pF, crossed, as large as ss_hot settling allows for noise} 640 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1100 0 0 {name=RZP w=0.5e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1070 0 0 {name=l161 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 900 1130 0 0 {name=l162 sig_type=std_logic lab=zp}
