@@ -53,8 +53,10 @@ signoff: all
 	signoff run signoff/hormac.toml
 
 # AMPLIFIER OVER MISMATCH: loop and ota_ac over the ten fixed seeds at tt, too long for CI
+# A sample that fails its operating-point check stops signoff sim, so the summary reads every sample and fails
+# in its place.
 mismatch-loop: all
-	signoff sim -j 2 --out build/signoff/mismatch-loop signoff/hormac.toml loop ota_ac --corner tt --samples 10
+	-signoff sim -j 2 --out build/signoff/mismatch-loop signoff/hormac.toml loop ota_ac --corner tt --samples 10
 	$(PYTHON) -m hormac.mismatch build/signoff/mismatch-loop
 
 clean:

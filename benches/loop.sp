@@ -52,11 +52,15 @@ xcap_nb next_nb vcmi cap_cmim w=12.9u l=12.9u m=1
 
 * AMPLIFIER
 * ph2 is high at the amplifier, so the SC CMFB refresh capacitors sit between the outputs and cmc as in the
-* hold phase. The averaged refresh path (two 5 Mohm halves) sets the output common mode at DC, and the
-* summing nodes reach vcmi only at DC through the inductors.
+* hold phase. The averaged refresh path (two 5 Mohm halves) sets the output common mode at DC.
+* Each summing node is fed at DC from its own side's output, 0.3 V (vcm - vcmi) lower, through an inductor, as in
+* ota_ac. A mismatch sample's offset would otherwise drive the open-loop outputs to a rail, since the capacitive
+* feedback carries no DC.
 xota xn xp otap otan vcm cmc off on on off pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
-lxp xp vcmi 1e9
-lxn xn vcmi 1e9
+vdcp otap dcp 0.3
+vdcn otan dcn 0.3
+lxp dcp xp 1e9
+lxn dcn xn 1e9
 ecmfb cmc_avg 0 value={V(cmref) + (V(otap) + V(otan)) / 2 - V(vcm)}
 rcmfb cmc cmc_avg 2.5meg
 

@@ -5,17 +5,23 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"post failed: (.*)|^(operating point: .*)")
 NEEDED = {"loop": ["pm_deg", "gm_db"], "ota_ac": ["gain_db", "rhp_zero_ratio", "stage3_ua"]}
 
 
 def read_figures(folder):
-    """{name: value} of the 'name = number' lines of a run's run.log and post.log."""
+    """{name: value} of the 'name = number' lines of a run's run.log and post.log, and under 'failure' the
+    reason its post step gave for failing, if it did."""
     figures = {}
     for name in ("run.log", "post.log"):
         path = Path(folder) / name
         if not path.is_file():
             raise ValueError(f"{path} is missing")
         for line in path.read_text().splitlines():
+            failed = FAILURE.search(line)
+            if failed and name == "post.log":
+                figures["failure"] = failed[1] or failed[2]
+                continue
             match = FIGURE.match(line)
             if match:
                 try:
@@ -37,6 +43,8 @@ def collect(root, corner="tt"):
         for folder in folders:
             figures = read_figures(folder)
             if missing := [name for name in needed if name not in figures or not math.isfinite(figures[name])]:
+                if "failure" in figures:
+                    raise ValueError(f"{folder}: {figures['failure']}")
                 raise ValueError(f"{folder} has no {', '.join(missing)}")
             samples[int(folder.name.rsplit("_", 1)[1])] = figures
         results[bench] = samples
@@ -73,10 +81,16 @@ def main(argv):
     print(f"stage3_min_ua = {min(current):.2f}")
     print(f"stage3_max_ua = {max(current):.2f}")
     print(f"stage3_spread_pct = {100 * spread(current):.1f}")
+    failures = 0
     for sample in sorted(loop):
         print(f"sample {sample}: pm {loop[sample]['pm_deg']:.2f} deg, gm {loop[sample]['gm_db']:.2f} dB, "
               f"gain {ota[sample]['gain_db']:.2f} dB, stage 3 {ota[sample]['stage3_ua']:.2f} uA")
-    return 0
+        for bench, figures in (("loop", loop[sample]), ("ota_ac", ota[sample])):
+            if "failure" in figures:
+                failures += 1
+                print(f"sample {sample}: {bench} failed its check: {figures['failure']}")
+    print(f"failed_runs = {failures}")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -52,3 +52,13 @@ def test_missing_folder_and_unequal_samples_fail(tmp_path):
     assert mismatch.main([str(tmp_path)]) == 1
     build(tmp_path, [(70.0, 15.0), (60.0, 18.0)], [50.0])
     assert mismatch.main([str(tmp_path)]) == 1
+
+
+def test_operating_point_failure_is_listed_and_fails(tmp_path, capsys):
+    build(tmp_path, [(70.0, 15.0), (60.0, 18.0)], [50.0, 60.0])
+    post = tmp_path / "spec" / "ota_ac" / "tt_sample_2" / "post.log"
+    post.write_text(post.read_text() + "operating point: input_cm is 322.0 mV, more than 10 mV from 300 mV\n")
+    assert mismatch.main([str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "sample 2: ota_ac failed its check: operating point: input_cm is 322.0 mV" in out
+    assert "worst_pm_deg = 60.00" in out

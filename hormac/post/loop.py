@@ -19,7 +19,6 @@ def main():
         operating = wavefile.read_values(folder / "loop_op.txt", ["cm_in", "cm_out"])
         print(f"input_cm_error_mv = {(operating['cm_in'] - INPUT_CM) * 1e3:.2f}")
         print(f"output_cm_error_mv = {(operating['cm_out'] - OUTPUT_CM) * 1e3:.2f}")
-        wavefile.check_common_mode(operating, {"cm_in": INPUT_CM, "cm_out": OUTPUT_CM})
         voltage = wavefile.read(folder / "loop_voltage.txt", ["tv", "beta_ac"])
         current = wavefile.read(folder / "loop_current.txt", ["ti"])
         frequency = voltage["frequency"]
@@ -41,6 +40,13 @@ def main():
     print(f"loop_gain_low_db = {20 * np.log10(abs(gain[0])):.2f}")
     print(f"loop_gain_low_hz = {frequency[0]:.0f}")
     print(f"beta = {beta:.4f}")
+
+    # the margins are printed first so that a mismatch sample off its common mode still shows them
+    try:
+        wavefile.check_common_mode(operating, {"cm_in": INPUT_CM, "cm_out": OUTPUT_CM})
+    except wavefile.WaveError as error:
+        print(f"loop post failed: {error}")
+        return 1
     return 0
 
 
