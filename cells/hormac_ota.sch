@@ -283,19 +283,19 @@ C {lab_pin.sym} 1520 1070 0 0 {name=l165 sig_type=std_logic lab=cm2r}
 C {lab_pin.sym} 1480 1100 0 0 {name=l166 sig_type=std_logic lab=v2p}
 C {lab_pin.sym} 1520 1130 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1100 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {1/5.5 replica of M3P, two fingers to halve its mismatch} 1540 1140 0 0 0.2 0.2 {}
+T {1/5.5 replica of M3P, two fingers for matching} 1540 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MR3N l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 0 {name=l169 sig_type=std_logic lab=cm2r}
 C {lab_pin.sym} 1780 1100 0 0 {name=l170 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1820 1130 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1100 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {1/5.5 replica of M3N, two fingers to halve its mismatch} 1840 1140 0 0 0.2 0.2 {}
+T {1/5.5 replica of M3N, two fingers for matching} 1840 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1100 0 0 {name=MP2D l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1130 0 0 {name=l173 sig_type=std_logic lab=cm2d}
 C {lab_pin.sym} 2080 1100 0 0 {name=l174 sig_type=std_logic lab=cm2d}
 C {lab_pin.sym} 2120 1070 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1100 0 0 {name=l176 sig_type=std_logic lab=vdd}
-T {replica sum, about 10 uA} 2140 1140 0 0 0.2 0.2 {}
+T {replica sum, about 8.6 uA at tt} 2140 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MP2M l=1u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 0 {name=l177 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} -20 1320 0 0 {name=l178 sig_type=std_logic lab=cm2d}

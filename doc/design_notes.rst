@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut: what was seen, why, and what was changed. Figures come
-from ``signoff sim signoff/hormac.toml BENCH --corner tt`` on the schematic netlists unless a note says otherwise.
+Each note is a failure met while building the first cut or reworking its amplifier: what was seen, why, and what
+was changed. Figures come from ``signoff sim signoff/hormac.toml BENCH --corner tt`` on the schematic netlists
+unless a note says otherwise.
 
 Amplifier and bias
 ------------------
@@ -36,6 +37,153 @@ Amplifier and bias
 - **No operating point in ota_ac at -40 C.** With ph1 and ph2 low, both plates of each refresh capacitor sit on
   off transmission gates, and at -40 C leakage no longer defines them. The deck ties each plate to its ph1 level
   through 1 Gohm.
+
+- **Hold noise read at the amplifier's pins.** The noise bench integrated the differential OTA output, but the next
+  stage samples it through its switch (about 1.7 kohm) onto 0.5 pF per side, so noise above about 190 MHz never
+  reaches a sample. The bench now reads the charge-weighted voltage across the next stage's capacitors, and the
+  next stage's own switch noise is printed apart as next_stage_uvrms. At tt and 125 C the first cut gave 201.1 uV
+  this way against 210.0 uV at the pins (``signoff sim signoff/hormac.toml noise --corner tt --at temp=125``,
+  schematic). The reading is tested on a known RC (``tests/cases/charge_weighted_rc.sp``), whose two unequal
+  capacitors must carry kT/(C1 + C2) whatever their resistors.
+- **Pole-zero fit with spurious doublets.** The fit took the lowest order under 1 % relative error, up to 16, and
+  at tt landed on order 12 with five poles and four zeros between 165 and 200 Hz. It now takes the smallest order
+  whose fit lies within 0.3 dB and 2 degrees of the response everywhere up to 3 GHz, trying two sets of starting
+  poles, and then drops each pole-zero pair closer than 10 % whose removal keeps the model within those errors.
+  The unity-gain frequency of the ratio comes from the fitted model. Every corner now gives five poles, with a fit
+  error of at most 0.22 dB and 0.81 degrees (ff_hot).
+- **Headroom at 125 C.** ota_ac prints the smallest VDS - Vdsat of the gain devices with the device's name. The
+  first cut gave -67 mV on the stage-1 load cascode XMPCP at ss_hot (not the stage-2 pair, as first reported) and
+  -70 mV on the stage-2 pair at ff_hot, with the feed-forward pair at -43 mV at ss_hot and the fold cascodes at
+  13 mV at ff_hot. The limits cross between corners, so no bias point meets 50 mV on every device:
+
+  - The feed-forward branch needs sf - V2 of at least twice (Vdsat + 50 mV), about 0.42 V, and sf cannot rise above
+    0.81 V at 1.08 V, so V2 must stay below about 0.39 V at ss_hot. The stage-2 pair needs V2 above about 0.45 V
+    at ff_hot. V2 is VGS of M3, which falls 0.13 V from ss_hot to ff_hot.
+  - At ss_hot vdd - V1 is 0.49 V, while the stage-1 load at gm/Id 5.5 (Vdsat 0.31 V, chosen for noise) and its
+    cascode need 0.59 V. At ff_hot V1 is 0.48 V, while the sink resistor, sink and fold cascode need about 0.54 V.
+    V1 follows the stage-2 replica, which tracks NMOS threshold, not vdd.
+
+  We moved what could be moved without noise: the stage-1 load cascodes went from one 25 um finger, whose
+  threshold sat 50 mV high, to 5 um fingers, and pcasc was reset (bias MP2 at 0.6 um), so the load keeps at least
+  64 mV at every corner. The gain devices below 50 mV are listed in the results below.
+- **Feed-forward cascode removed and restored.** Dropping XMFCP/XMFCN and narrowing M3 to six fingers gave the
+  stage-2 pair 12 mV at ff_hot and the feed-forward pair 41 mV at ss_hot. But the gate-drain capacitance of the
+  feed-forward pair then sits between X and V2, and the low-frequency gain from X to V2 multiplies it: at ff_hot
+  beta fell from 0.30 to 0.022 at 1 kHz and the loop bench refused a loop gain starting at +45 degrees. A complex
+  zero pair also appeared at 245 to 290 MHz, next to the imaginary axis. The cascodes stay.
+- **Narrower M3.** Six fingers of M3 with the cascodes in place raise V2 by 70 mV, which helps the stage-2 pair
+  but leaves the feed-forward cascode below Vdsat at every corner and the output CM 9 to 11 mV low, outside the
+  small-signal benches' 10 mV. M3 stays at eleven fingers.
+- **Right-half-plane zero against settling.** Rz of 2, 3 and 4 kohm lift the ratio at ss_hot to 13.4, 14.6 and 16.1
+  on the first cut, but the zero Rz adds lies near the loop crossover and leaves a slow doublet: with the present
+  amplifier at Cm1 2.45 pF ss_hot settling reads 0.101 mV at 1 kohm, 0.165 mV at 1.5 kohm, 0.247 mV at 2 kohm and
+  0.480 mV at 3 kohm (``signoff sim signoff/hormac.toml settling --corner ss_hot``), and stage 3's noise share rises
+  with Rz. The larger
+  Cm1 and gm1 for noise moved the open-loop unity-gain frequency up, so the ratio at ss_cold and ss_hot is now
+  10.5 and 11.3 with Rz at 1 kohm, above the limit of 10 and short of 15.
+- **CMFB2 with both stage-2 tails.** Driving the fixed stage-2 tail MT2 from cm2 as well doubled CMFB2's loop gain;
+  its margins fell to 50.3 degrees and 8.6 dB at ff_cold (``signoff sim signoff/hormac.toml cm_loops``), so MT2 is
+  a fixed tail again.
+- **CMFB2 deck at -40 C.** After the resize, the cm_loops deck found no operating point at ss_cold and settled with
+  the inputs at 5 mV. Its node sets for cm1, cm2 and cm2d now sit near the values of the other corners, plus nf
+  and cm2r.
+- **Loop bench over mismatch.** The loop deck tied the summing nodes to vcmi through its inductors, which leaves the
+  differential loop open at DC, so a mismatch sample's offset drove the outputs to a rail: two of ten samples
+  had a loop gain under 1 at 1 kHz. Each summing node is now fed at DC from its own output, 0.3 V lower, as in
+  ota_ac; at tt the margins moved by less than 0.1 degree.
+
+Amplifier over mismatch
+-----------------------
+
+The stage-3 current follows mismatch because of how it is set. CMFB2 holds V2, and with it the current of M3, by
+mirroring the current of the M3 replicas into MT2I, and MT2I carries what is left of the stage-2 load and
+feed-forward currents after the fixed tail MT2 (30 + 37.5 - 37.5 uA). A 1 % error in any of those 37.5 uA sources
+is a 2.2 % error in the replica current, on top of the replicas themselves (0.165 um2 each in the first cut), the
+CMFB2 mirrors and the iref mirrors in hormac_bias. The SC CMFB then moves the output CM until the stage-3 current
+source matches, so the output CM follows as well.
+
+What was tried, each with ``signoff sim signoff/hormac.toml ota_ac --corner tt --samples 10`` (schematic), reading
+the stage-3 current from stage3_ua:
+
+- replicas at two fingers (0.33 um2) and MN2D at four: 42.6 to 67.3 uA against 54.4 uA;
+- MT2 driven by cm2 as well, which removes the difference: 45.8 to 62.2 uA, but CMFB2's margins fell (see above);
+- the fixed-tail reference (MPF, MNF) and the pbias reference in hormac_bias four times larger: 45.5 to 61.7 uA;
+- replicas at eight fingers with their mirrors four times larger: 38.0 to 49.2 uA (mean 42.8 uA), still 26 % of the
+  mean from end to end.
+
+The spread stays well above 10 %, so the fix has to change what CMFB2 compares: the replica current against a
+reference current, rather than against a difference of load currents. A first try (MN2D as a fixed sink from
+ntail, cm2 left as a high-impedance node) left CMFB2 with no phase margin and the output CM 9 mV low, and was not
+kept. The design keeps two-finger replicas and a four-finger MN2D.
+
+``make mismatch-loop`` runs loop and ota_ac over the same 10 fixed seeds at tt and prints the worst figures
+(``python3 -m hormac.mismatch``). On the final schematic it gave a worst loop phase margin of 92.95 degrees, a worst
+loop gain margin of 21.60 dB, a worst DC gain of 104.50 dB, a worst rhp_zero_ratio of 18.23, and a stage-3 current
+of 42.69 to 67.37 uA (47.0 % of its mean from end to end). It fails: in 7 of the 10 samples the common mode lies 11
+to 32 mV from its target in loop, ota_ac or both, so 12 runs fail their operating-point check, and the figures above
+include those runs.
+
+Amplifier results
+-----------------
+
+The final schematic at the five corners, each figure from ``signoff sim signoff/hormac.toml BENCH --corner CORNER``
+(noise with ``--at temp=125``) on the schematic netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain_db (ota_ac)
+     - 105.39
+     - 110.17
+     - 93.78
+     - 110.13
+     - 86.58
+   * - rhp_zero_ratio (ota_ac)
+     - 24.74
+     - 10.52
+     - 11.33
+     - 24.80
+     - 26.29
+   * - headroom_mv (ota_ac)
+     - 42.2, XMFCP
+     - 53.4, XMFCP
+     - -71.3, XMPCP
+     - 50.2, XMFCP
+     - -64.2, XM2P
+   * - pm_deg, gm_db (loop)
+     - 96.01, 22.29
+     - 96.52, 19.23
+     - 91.77, 20.17
+     - 96.93, 21.48
+     - 83.88, 29.47
+   * - pm_deg, gm_db (cm_loops)
+     - 69.52, 17.08
+     - 73.32, 18.20
+     - 78.10, 18.09
+     - 61.80, 16.04
+     - 67.68, 16.55
+   * - error_mv (settling)
+     - 0.0035
+     - 0.0200
+     - 0.2085
+     - 0.0007
+     - 0.0003
+   * - input_uvrms at 125 C (noise)
+     - 185.6
+     - 180.2
+     - 180.2
+     - 199.9
+     - 199.9
+
+Gain devices under 50 mV of VDS - Vdsat: the feed-forward pair at ss_hot and ff_hot (-44 and 26 mV), its cascode at
+tt, ss_hot and ff_hot (42, 24 and 20 mV), the stage-1 load cascode at ss_hot (-71 mV), the stage-2 pair at ss_hot and
+ff_hot (46 and -64 mV), and the fold cascode and fold sink at ff_hot (8 and 30 mV).
 
 Switches, bootstrap and drivers
 -------------------------------
@@ -96,8 +244,12 @@ Whole stage and benches
 Noise attempts
 --------------
 
-The noise row is 200 uV input-referred at 125 C. Each attempt was run with
-``signoff sim signoff/hormac.toml noise --corner tt --at temp=125`` after ota_ac, cm_loops and loop at tt.
+The noise row is 200 uV input-referred at 125 C, and we aim at 190 uV at every corner. Attempts 1 to 4 read the hold
+noise at the amplifier's pins and were run at tt with
+``signoff sim signoff/hormac.toml noise --corner tt --at temp=125``. From attempt 5 on, the hold noise is read
+across the next stage's capacitors, and each attempt is judged on ff_hot, the worst corner, with
+``signoff sim signoff/hormac.toml noise --corner ff_hot --at temp=125`` and on
+``signoff sim signoff/hormac.toml settling --corner ss_hot`` together (schematic, estimate from .noise).
 
 .. list-table::
    :header-rows: 1
@@ -105,29 +257,90 @@ The noise row is 200 uV input-referred at 125 C. Each attempt was run with
    * - Attempt
      - Change
      - input_uvrms
+     - settling at ss_hot
      - Kept
    * - start
      - first cut after the 125 C operating-point fix
-     - 283.9
+     - 283.9 (tt)
+     - not run
      - 
    * - 1
      - Rz removed, Cm1 straight to the output
-     - 279.8
+     - 279.8 (tt)
+     - not run
      - no, its 4 uV came from a slower amplifier (40 to 33 MHz)
    * - 2
      - stage-1 load driven by CMFB1 alone at low gm/Id, pcasc lowered
-     - 276.9 (281.4 without attempt 1)
+     - 276.9 (tt; 281.4 without attempt 1)
+     - not run
      - yes
    * - 3
      - stage 1 and the feed-forward pair scaled 1.5 times, Cm1 2.1 pF
-     - 267.9
+     - 267.9 (tt)
+     - not run
      - no, 52 uW more and 1.4 mV of stage-1 headroom
    * - 4
      - hormac_sumswitch on the summing nodes; the next stage's sampling switches (71 uV, its own kT/C) printed
        apart as next_stage_uvrms and left out of the figure
-     - 209.5
+     - 209.5 (tt)
+     - not run
+     - yes
+   * - 5
+     - hold noise read across the next stage's capacitors, charge-weighted (a change of reading, not of design)
+     - 216.7 (201.1 at tt)
+     - not run
+     - yes
+   * - 6
+     - Rz 1 to 2 kohm, for the right-half-plane zero
+     - 217.5 (203.9 at tt)
+     - not run
+     - no, see attempt 10
+   * - 7
+     - Rz 4 kohm
+     - 220.9 (211.7 at tt)
+     - not run; 0.480 mV with 3 kohm on attempt 9's amplifier
+     - no, stage 3's share rose from 66 to 84 uV at tt
+   * - 8
+     - attempt 6 with Cm1 1.4 to 1.96 pF
+     - 207.3 (195.5 at tt)
+     - 0.119 mV
+     - yes, built on
+   * - 9
+     - attempt 8 with stage 1 and the feed-forward pair at 1.25 times the current and width (tails 37.5 uA),
+       Cm1 2.45 pF, MT2 driven from cm2 and two-finger CMFB2 replicas
+     - 203.3 (191.4 at tt)
+     - 0.247 mV
+     - yes, built on
+   * - 10
+     - attempt 9 with Rz back to 1 kohm, MT2 a fixed tail again and the stage-1 load cascodes in 5 um fingers
+     - 201.2 (186.6 at tt)
+     - 0.070 mV
+     - yes, built on
+   * - 11
+     - attempt 9 with stage 1 and the feed-forward pair at 1.5 times the first cut (tails 45 uA), Cm1 2.94 pF
+     - 201.3 (188.5 at tt)
+     - not run
+     - no, 22 uA more for 2 uV, and rhp_zero_ratio fell to 9.25 at ss_hot
+   * - 12
+     - attempt 10 with Cm1 2.81 pF
+     - 198.3
+     - 0.500 mV
+     - no, settling
+   * - 13
+     - attempt 10 with 1.13 times more current in stage 1 and the feed-forward pair, Cm1 2.78 pF
+     - 199.4 (184.3 at tt)
+     - 0.143 mV
+     - no, rhp_zero_ratio fell to 9.81 at ss_hot and 9.84 at ss_cold
+   * - 14
+     - attempt 10 with Cm1 2.6 pF
+     - 199.9 (185.6 at tt, 180.2 at ss)
+     - 0.208 mV
      - yes
 
-After attempt 4 the amplifier's groups add up to 172.3 uV and must fall to 160.5 uV to meet the row. Attempt 3's
-amplifier with attempt 4's other shares would give about 197 uV by root sum of squares, an estimate that was not run.
-The row stays in ``signoff/pending`` with 209.5 uV.
+The row is now met at every corner with the amplifier of attempt 14, by 0.1 uV at ff, and the 190 uV aim is met at tt
+and ss but missed at ff by 9.9 uV. At ff_hot the hold noise is 166.0 uV, of which 73 uV is gate shot noise: the
+dummy device of hormac_sumswitch (39 uV per side, from igs and igd) and the gate leakage of both input pairs at
+1.32 V. This noise is a current into the floating summing node, which .noise integrates from 1 kHz, while the
+circuit resets the node every conversion, so the estimate counts it at frequencies that never reach a sample. The
+bench's band was left as it is. The amplifier's remaining levers cost either settling at ss_hot (Cm1, attempts 12
+and 14), the right-half-plane zero (gm1, attempts 11 and 13) or headroom (load gm/Id).
