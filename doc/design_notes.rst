@@ -181,6 +181,9 @@ The final schematic at the five corners, each figure from ``signoff sim signoff/
      - 199.9
      - 199.9
 
+The whole stage at tt (``signoff sim signoff/hormac.toml stage --corner tt``, schematic) converts its ramp with no
+wrong sample and draws 303.5 uW, against 265.1 uW for the first cut.
+
 Gain devices under 50 mV of VDS - Vdsat: the feed-forward pair at ss_hot and ff_hot (-44 and 26 mV), its cascode at
 tt, ss_hot and ff_hot (42, 24 and 20 mV), the stage-1 load cascode at ss_hot (-71 mV), the stage-2 pair at ss_hot and
 ff_hot (46 and -64 mV), and the fold cascode and fold sink at ff_hot (8 and 30 mV).
