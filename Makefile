@@ -10,7 +10,7 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 
-.PHONY: all netlists symbols rtl pydeps check stage signoff crossed clean
+.PHONY: all netlists symbols rtl pydeps check stage signoff mismatch-loop crossed clean
 all: netlists rtl pex
 
 # PYTHON PACKAGES
@@ -80,6 +80,13 @@ signoff: all
 # The block benches at supply, temperature and process crossings beyond the signed-off corners.
 crossed: all pydeps
 	signoff run -j 4 signoff/crossed/hormac_crossed.toml
+
+# AMPLIFIER OVER MISMATCH: loop and ota_ac over the ten fixed seeds at tt, too long for CI
+# A sample that fails its operating-point check stops signoff sim, so the summary reads every sample and fails
+# in its place.
+mismatch-loop: all
+	-signoff sim -j 2 --out build/signoff/mismatch-loop signoff/hormac.toml loop ota_ac --corner tt --samples 10
+	$(PYTHON) -m hormac.mismatch build/signoff/mismatch-loop
 
 clean:
 	rm -rf build
