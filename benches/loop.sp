@@ -54,7 +54,7 @@ xcap_nb next_nb vcmi cap_cmim w=12.9u l=12.9u m=1
 * ph2 is high at the amplifier, so the SC CMFB refresh capacitors sit between the outputs and cmc as in the
 * hold phase. The averaged refresh path (two 5 Mohm halves) sets the output common mode at DC, and the
 * summing nodes reach vcmi only at DC through the inductors.
-xota xn xp otap otan vcm cmc off on on off pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
+xota xn xp otap otan vcm cmc off on on off off on off on pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
 lxp xp vcmi 1e9
 lxn xn vcmi 1e9
 ecmfb cmc_avg 0 value={V(cmref) + (V(otap) + V(otan)) / 2 - V(vcm)}

@@ -76,7 +76,7 @@ xh_cap_na h_next_na h_cmi cap_cmim w=12.9u l=12.9u m=1
 xh_cap_nb h_next_nb h_cmi cap_cmim w=12.9u l=12.9u m=1
 * ph2 is high at the amplifier, so the refresh capacitors sit on the outputs and cmc. The averaged refresh path
 * sets the output common mode at DC, and the summing nodes reach vcmi only at DC.
-xh_ota h_xn h_xp h_outp h_outn h_cm h_cmc off on on off pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
+xh_ota h_xn h_xp h_outp h_outn h_cm h_cmc off on on off off on off on pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
 lh_xp h_xp h_cmi 1e9
 lh_xn h_xn h_cmi 1e9
 eh_cmfb h_cmc_avg 0 value={V(cmref) + (V(h_outp) + V(h_outn)) / 2 - V(h_cm)}

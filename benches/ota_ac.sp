@@ -12,7 +12,7 @@ vcmsrc vcmsrc 0 {vcm}
 rvcm vcmsrc vcm 50
 
 xbias iref pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_bias
-xota inp inn outp outn vcm cmc 0 vdd 0 vdd pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
+xota inp inn outp outn vcm cmc 0 vdd 0 vdd 0 vdd 0 vdd pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
 
 * LOADS
 cloadp outp 0 {cload}

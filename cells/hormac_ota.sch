@@ -14,6 +14,10 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=ph1}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=ph1_b}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=ph2}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=ph2_b}
+C {iopin.sym} -400 370 0 0 {name=p21 lab=rsta}
+C {iopin.sym} -400 380 0 0 {name=p22 lab=rsta_b}
+C {iopin.sym} -400 390 0 0 {name=p23 lab=preset}
+C {iopin.sym} -400 395 0 0 {name=p24 lab=preset_b}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=pbias}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=pcasc}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=ncasc}
@@ -420,35 +424,35 @@ C {lab_pin.sym} 1820 1730 0 0 {name=l259 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1820 1760 0 0 {name=l260 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1760 0 0 {name=SON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1730 0 0 {name=l261 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2080 1760 0 0 {name=l262 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 2080 1760 0 0 {name=l262 sig_type=std_logic lab=rsta}
 C {lab_pin.sym} 2120 1790 0 0 {name=l263 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2120 1760 0 0 {name=l264 sig_type=std_logic lab=vss}
 T {output reset} 2140 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=SOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2010 0 0 {name=l265 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -20 1980 0 0 {name=l266 sig_type=std_logic lab=ph1_b}
+C {lab_pin.sym} -20 1980 0 0 {name=l266 sig_type=std_logic lab=rsta_b}
 C {lab_pin.sym} 20 1950 0 0 {name=l267 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 1980 0 0 {name=l268 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1980 0 0 {name=SV1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1950 0 0 {name=l269 sig_type=std_logic lab=v1p}
-C {lab_pin.sym} 280 1980 0 0 {name=l270 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 280 1980 0 0 {name=l270 sig_type=std_logic lab=rsta}
 C {lab_pin.sym} 320 2010 0 0 {name=l271 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 320 1980 0 0 {name=l272 sig_type=std_logic lab=vss}
 T {V1 reset} 340 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1980 0 0 {name=SV1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2010 0 0 {name=l273 sig_type=std_logic lab=v1p}
-C {lab_pin.sym} 580 1980 0 0 {name=l274 sig_type=std_logic lab=ph1_b}
+C {lab_pin.sym} 580 1980 0 0 {name=l274 sig_type=std_logic lab=rsta_b}
 C {lab_pin.sym} 620 1950 0 0 {name=l275 sig_type=std_logic lab=v1n}
 C {lab_pin.sym} 620 1980 0 0 {name=l276 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1980 0 0 {name=SV2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1950 0 0 {name=l277 sig_type=std_logic lab=v2p}
-C {lab_pin.sym} 880 1980 0 0 {name=l278 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 880 1980 0 0 {name=l278 sig_type=std_logic lab=rsta}
 C {lab_pin.sym} 920 2010 0 0 {name=l279 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 920 1980 0 0 {name=l280 sig_type=std_logic lab=vss}
 T {V2 reset} 940 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1980 0 0 {name=SV2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2010 0 0 {name=l281 sig_type=std_logic lab=v2p}
-C {lab_pin.sym} 1180 1980 0 0 {name=l282 sig_type=std_logic lab=ph1_b}
+C {lab_pin.sym} 1180 1980 0 0 {name=l282 sig_type=std_logic lab=rsta_b}
 C {lab_pin.sym} 1220 1950 0 0 {name=l283 sig_type=std_logic lab=v2n}
 C {lab_pin.sym} 1220 1980 0 0 {name=l284 sig_type=std_logic lab=vdd}
 C {capa.sym} 1500 1980 0 0 {name=CW1 m=1 value=2f lvs_ignore=open}
@@ -604,3 +608,48 @@ T {two fold-cascode fingers, hold the replica drains near the fold node and off 
 C {capa.sym} 1800 3520 0 0 {name=CW49 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1800 3490 0 0 {name=l385 sig_type=std_logic lab=cm2r}
 C {lab_pin.sym} 1800 3550 0 0 {name=l386 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3740 0 0 {name=SRPON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3710 0 0 {name=lSRPONd sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 3740 0 0 {name=lSRPONg sig_type=std_logic lab=preset}
+C {lab_pin.sym} 20 3770 0 0 {name=lSRPONs sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 20 3740 0 0 {name=lSRPONb sig_type=std_logic lab=vss}
+T {preset while rst_n is low} 40 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3740 0 0 {name=SRPOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3710 0 0 {name=lSRPOPd sig_type=std_logic lab=outp}
+C {lab_pin.sym} 280 3740 0 0 {name=lSRPOPg sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} 320 3770 0 0 {name=lSRPOPs sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 320 3740 0 0 {name=lSRPOPb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3740 0 0 {name=SRNON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3710 0 0 {name=lSRNONd sig_type=std_logic lab=outn}
+C {lab_pin.sym} 580 3740 0 0 {name=lSRNONg sig_type=std_logic lab=preset}
+C {lab_pin.sym} 620 3770 0 0 {name=lSRNONs sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 620 3740 0 0 {name=lSRNONb sig_type=std_logic lab=vss}
+T {preset while rst_n is low} 640 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3740 0 0 {name=SRNOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3710 0 0 {name=lSRNOPd sig_type=std_logic lab=outn}
+C {lab_pin.sym} 880 3740 0 0 {name=lSRNOPg sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} 920 3770 0 0 {name=lSRNOPs sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 920 3740 0 0 {name=lSRNOPb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3740 0 0 {name=SRCN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3710 0 0 {name=lSRCNd sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1180 3740 0 0 {name=lSRCNg sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1220 3770 0 0 {name=lSRCNs sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 1220 3740 0 0 {name=lSRCNb sig_type=std_logic lab=vss}
+T {preset while rst_n is low} 1240 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3740 0 0 {name=SRCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3710 0 0 {name=lSRCPd sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1480 3740 0 0 {name=lSRCPg sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} 1520 3770 0 0 {name=lSRCPs sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 1520 3740 0 0 {name=lSRCPb sig_type=std_logic lab=vdd}
+C {capa.sym} 0 3960 0 0 {name=CWR1 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 3930 0 0 {name=lCWR1a sig_type=std_logic lab=rsta}
+C {lab_pin.sym} 0 3990 0 0 {name=lCWR1b sig_type=std_logic lab=vss}
+C {capa.sym} 300 3960 0 0 {name=CWR2 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 300 3930 0 0 {name=lCWR2a sig_type=std_logic lab=rsta_b}
+C {lab_pin.sym} 300 3990 0 0 {name=lCWR2b sig_type=std_logic lab=vss}
+C {capa.sym} 600 3960 0 0 {name=CWR3 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 600 3930 0 0 {name=lCWR3a sig_type=std_logic lab=preset}
+C {lab_pin.sym} 600 3990 0 0 {name=lCWR3b sig_type=std_logic lab=vss}
+C {capa.sym} 900 3960 0 0 {name=CWR4 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 900 3930 0 0 {name=lCWR4a sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} 900 3990 0 0 {name=lCWR4b sig_type=std_logic lab=vss}

@@ -9,6 +9,8 @@ module hormac_ctrl (
     output logic       ph1e,
     output logic       ph2,
     output logic       strobe,
+    output logic       rsta,       // amplifier reset
+    output logic       preset,     // SC CMFB preset, high while rst_n is low
     output logic       dpa,        // Cs+a to vrefp, Cs-a to vrefn
     output logic       dna,        // Cs+a to vrefn, Cs-a to vrefp
     output logic       dpb,
@@ -53,12 +55,15 @@ module hormac_ctrl (
 
   // REGISTERED PHASES
   // Every output is taken from the next count, so all of them change on one clock edge and ph1 and ph2 never overlap.
+  // The amplifier reset runs from the first sampling period to the ph2 edge, and is held through rst_n as well.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ph1    <= 1'b0;
       ph1e   <= 1'b0;
       ph2    <= 1'b0;
       strobe <= 1'b0;
+      rsta   <= 1'b1;
+      preset <= 1'b1;
       dpa    <= 1'b0;
       dna    <= 1'b0;
       dpb    <= 1'b0;
@@ -68,6 +73,8 @@ module hormac_ctrl (
       ph1e   <= (next >= SAMPLE_FIRST) && (next <= EARLY_LAST);
       ph2    <= amplify;
       strobe <= next == STROBE_PERIOD;
+      rsta   <= next >= SAMPLE_FIRST;
+      preset <= 1'b0;
       dpa    <= amplify && above_lo;
       dna    <= amplify && !above_lo;
       dpb    <= amplify && above_hi;

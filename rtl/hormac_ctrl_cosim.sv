@@ -1,8 +1,8 @@
 // Vector wrapper of hormac_ctrl for ngspice's d_cosim, which reorders separate ports.
 `timescale 1ns / 1ps
 module hormac_ctrl_cosim (
-    input  logic [3:0] inputs,   // clk, rst_n, cmp_hi, cmp_ge_lo
-    output logic [9:0] outputs   // ph1, ph1e, ph2, strobe, dpa, dna, dpb, dnb, code[1], code[0]
+    input  logic [3:0]  inputs,   // clk, rst_n, cmp_hi, cmp_ge_lo
+    output logic [11:0] outputs   // ph1, ph1e, ph2, strobe, rsta, preset, dpa, dna, dpb, dnb, code[1], code[0]
 );
 
   logic [1:0] code;
@@ -12,10 +12,12 @@ module hormac_ctrl_cosim (
       .rst_n(inputs[2]),
       .cmp_hi(inputs[1]),
       .cmp_ge_lo(inputs[0]),
-      .ph1(outputs[9]),
-      .ph1e(outputs[8]),
-      .ph2(outputs[7]),
-      .strobe(outputs[6]),
+      .ph1(outputs[11]),
+      .ph1e(outputs[10]),
+      .ph2(outputs[9]),
+      .strobe(outputs[8]),
+      .rsta(outputs[7]),
+      .preset(outputs[6]),
       .dpa(outputs[5]),
       .dna(outputs[4]),
       .dpb(outputs[3]),

@@ -1,7 +1,7 @@
 * HORMAC 1.5-bit flip-around MDAC with bottom-plate sampling
 
-.subckt hormac_mdac vinp vinn vrefp vrefn vcm vcmi voutp voutn ph1 ph1_b ph1e ph2 ph2_b dpa dna dpb dnb
-+ pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd vss
+.subckt hormac_mdac vinp vinn vrefp vrefn vcm vcmi voutp voutn ph1 ph1_b ph1e ph2 ph2_b rsta rsta_b preset preset_b
++ dpa dna dpb dnb pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd vss
 
 * INPUT SAMPLING, ONE BOOSTED GATE PER SIDE
 xbootp vinp tap tbp tfp ph1 ph1_b vdd vss hormac_bootstrap
@@ -31,6 +31,7 @@ xdacnbp tbn vrefp dnb vdd vss hormac_switch
 xdacnbn tbn vrefn dpb vdd vss hormac_switch
 
 * AMPLIFIER
-* Cf of the positive side returns from voutp to xp, so xp is the inverting input.
-xota xn xp voutp voutn vcm cmc ph1 ph1_b ph2 ph2_b pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd vss hormac_ota
+* Cf of the positive side returns from voutp to xp, so xp is the inverting input. rsta holds the amplifier in reset
+* from the first sampling period to the ph2 edge, and preset sets the SC CMFB charge while rst_n is low.
+xota xn xp voutp voutn vcm cmc ph1 ph1_b ph2 ph2_b rsta rsta_b preset preset_b pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd vss hormac_ota
 .ends

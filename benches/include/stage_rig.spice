@@ -27,16 +27,18 @@ rclk clk_src clk 50
 
 * STAGE
 xdut vinp vinn vrefp vrefn vcm vcmi iref clk voutp voutn
-+ clk_core cmp_hi cmp_ge_lo ph1_ctl ph1e_ctl ph2_ctl strobe_ctl dpa_ctl dna_ctl dpb_ctl dnb_ctl vdd 0 hormac
++ clk_core cmp_hi cmp_ge_lo ph1_ctl ph1e_ctl ph2_ctl strobe_ctl rsta_ctl preset_ctl dpa_ctl dna_ctl dpb_ctl dnb_ctl
++ vdd 0 hormac
 
 * CONTROL LOGIC IN CO-SIMULATION
 * Bridges switch at mid-supply with 10 ps delays and 0.2 ns output edges; the logic itself has no delay model.
 arst_bridge [rst_n clk_core cmp_hi cmp_ge_lo] [d_rst d_clk d_hi d_lo] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-actrl [d_clk d_rst d_hi d_lo] [d_ph1 d_ph1e d_ph2 d_strobe d_pa d_na d_pb d_nb d_code1 d_code0] null ctrl
+actrl [d_clk d_rst d_hi d_lo] [d_ph1 d_ph1e d_ph2 d_strobe d_rsta d_preset d_pa d_na d_pb d_nb d_code1 d_code0]
++ null ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/hormac_ctrl_cosim.vvp"] delay=10p
-actrl_bridge [d_ph1 d_ph1e d_ph2 d_strobe d_pa d_na d_pb d_nb d_code1 d_code0]
-+ [ph1_ctl ph1e_ctl ph2_ctl strobe_ctl dpa_ctl dna_ctl dpb_ctl dnb_ctl code1 code0] to_analog
+actrl_bridge [d_ph1 d_ph1e d_ph2 d_strobe d_rsta d_preset d_pa d_na d_pb d_nb d_code1 d_code0]
++ [ph1_ctl ph1e_ctl ph2_ctl strobe_ctl rsta_ctl preset_ctl dpa_ctl dna_ctl dpb_ctl dnb_ctl code1 code0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n input_load=1f)
 
 * NEXT STAGE SAMPLING NETWORK

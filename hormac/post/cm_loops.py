@@ -23,7 +23,7 @@ rvcm vcmsrc vcm 50
 
 * ph2 high, ph1 low: the refresh caps sit on the outputs and cmc as in amplification
 xbias iref pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_bias
-xota inp inn outp outn vcm cmc 0 vdd vdd 0 pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
+xota inp inn outp outn vcm cmc 0 vdd vdd 0 0 vdd 0 vdd pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
 
 cloadp outp 0 {{cload}}
 cloadn outn 0 {{cload}}
