@@ -4,7 +4,7 @@ HORMAC MDAC settling: full-scale residue steps with 218.75 ns and 875 ns amplifi
 
 .param tclk=31.25n tamp=218.75n edge=0.2n
 .param tconv={tamp + 9 * tclk}
-.param tstop={10 * tconv + 20n}
+.param tstop={11 * tconv + 20n}
 .csparam tstop={tstop}
 .csparam tamp={tamp}
 
@@ -24,26 +24,37 @@ xbias iref pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_bias
 
 * PHASES
 * A conversion is one gap period, seven sampling periods (ph1e one period shorter), one gap and the
-* amplification phase. Six conversions of pre-roll come first, then the four judged ones.
+* amplification phase. The amplifier reset lasts from the start of ph1 to the ph2 edge. Six conversions of
+* pre-roll come first, then the five judged ones. The SC CMFB preset stays off.
 vph1_src ph1_in 0 pulse(0 {vdd} {tclk} {edge} {edge} {7 * tclk - edge} {tconv})
 vph1e_src ph1e_in 0 pulse(0 {vdd} {tclk} {edge} {edge} {6 * tclk - edge} {tconv})
 vph2_src ph2_in 0 pulse(0 {vdd} {9 * tclk} {edge} {edge} {tamp - edge} {tconv})
+vrsta_src rsta_in 0 pulse(0 {vdd} {tclk} {edge} {edge} {8 * tclk - edge} {tconv})
 xdrvph1 ph1_in ph1 ph1_b vdd 0 hormac_driver
 xdrvph1e ph1e_in ph1e ph1e_b vdd 0 hormac_driver
 xdrvph2 ph2_in ph2 ph2_b vdd 0 hormac_driver
+xdrvrsta rsta_in rsta rsta_b vdd 0 hormac_driver
+xdrvpreset 0 preset preset_b vdd 0 hormac_driver
 
 * INPUT THROUGH 100 OHM
 * -0.25 V and +0.25 V differential in turn. It steps in the gap at the start of a conversion, after the
 * previous residue has been taken.
-vinp_src vinp_src 0 pulse(0.475 0.725 {tconv + 5n} 5n 5n {tconv - 5n} {2 * tconv})
-vinn_src vinn_src 0 pulse(0.725 0.475 {tconv + 5n} 5n 5n {tconv - 5n} {2 * tconv})
+vinp_step vinp_step 0 pulse(0.475 0.725 {tconv + 5n} 5n 5n {tconv - 5n} {2 * tconv})
+vinn_step vinn_step 0 pulse(0.725 0.475 {tconv + 5n} 5n 5n {tconv - 5n} {2 * tconv})
+
+* In the last conversion the input moves at 3.1 mV/ns differential, the full-scale slope near Nyquist, from
+* 1 ns after the sampling instant to the ph2 edge, so the summing nodes are off balance through the last gap.
+.param tmove={10 * tconv + 7 * tclk + 1n} tstill={10 * tconv + 9 * tclk}
+.param slope=1.55e6
+vinp_move vinp_src vinp_step pwl(0 0 {tmove} 0 {tstill} {slope * (tstill - tmove)})
+vinn_move vinn_src vinn_step pwl(0 0 {tmove} 0 {tstill} {-slope * (tstill - tmove)})
 rinp vinp_src vinp 100
 rinn vinn_src vinn 100
 
 * MDAC
 * A = 1, B = 0, so the residue is 2 Vin: -FS and +FS in turn. Halves a go to vrefp and halves b to vrefn on the
 * positive side, and the two unused select lines stay low for the whole run, so they are tied to vss.
-xdut vinp vinn vrefp vrefn vcm vcmi voutp voutn ph1 ph1_b ph1e ph2 ph2_b ph2 0 0 ph2
+xdut vinp vinn vrefp vrefn vcm vcmi voutp voutn ph1 ph1_b ph1e ph2 ph2_b rsta rsta_b preset preset_b ph2 0 0 ph2
 + pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_mdac
 
 * NEXT STAGE SAMPLING NETWORK

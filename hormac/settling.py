@@ -3,9 +3,9 @@ import numpy as np
 
 from hormac import wavefile
 
-PHASES = 10  # six of pre-roll, then the judged ones
-JUDGED = 4
-PATTERN = np.array([-0.5, 0.5, -0.5, 0.5])
+PHASES = 11  # six of pre-roll, then the judged ones
+JUDGED = 5  # the last one with its input moving after the sampling instant
+PATTERN = np.array([-0.5, 0.5, -0.5, 0.5, -0.5])
 PATTERN_TOLERANCE = 0.025
 SHORT_PHASE, LONG_PHASE = 218.75e-9, 875e-9
 PHASE_TOLERANCE = 0.5e-9
@@ -26,6 +26,17 @@ def settling_error(short_phase, long_phase):
     if not np.all(np.isfinite(short_phase)) or not np.all(np.isfinite(long_phase)):
         raise ValueError("a residue is not a finite number")
     return float(np.max(np.abs(short_phase - long_phase)))
+
+
+def droop(short_phase, long_phase, pattern):
+    """Mean loss of residue magnitude from the nominal to the long phase, each step taken in the sign of its pattern."""
+    short_phase, long_phase = np.asarray(short_phase, float), np.asarray(long_phase, float)
+    signs = np.sign(np.asarray(pattern, float))
+    if not short_phase.shape == long_phase.shape == signs.shape or short_phase.ndim != 1 or short_phase.size == 0:
+        raise ValueError("the two phases and the pattern need the same non-empty sequence of steps")
+    if np.any(signs == 0):
+        raise ValueError("a step of the pattern has no sign")
+    return float(np.mean(signs * (short_phase - long_phase)))
 
 
 def phases(time, control):
@@ -75,5 +86,7 @@ def measure(short_path, long_path):
     figures["phase_ns"] = short_length * 1e9
     figures["phase_long_ns"] = long_length * 1e9
     figures["error_mv"] = settling_error(short, long) * 1e3
+    figures["moving_error_mv"] = abs(short[-1] - long[-1]) * 1e3
+    figures["droop_uv"] = droop(short, long, PATTERN) * 1e6
     figures["fold_min_mv"] = min(short_fold, long_fold) * 1e3
     return figures
