@@ -4,9 +4,9 @@ import numpy as np
 WINDOW = 0.005
 
 
-def settle_periods(end_times, levels, ramp_start, period, reference_periods=(16, 20)):
-    """Time from the ramp's start, in sample periods, to the first amplification end from which the output CM stays
-    within 5 mV of its mean over the reference periods (periods counted from 1 at the ramp's start)."""
+def reference_level(end_times, levels, ramp_start, period, reference_periods=(16, 20)):
+    """Mean output CM over the amplification ends of the reference periods (periods counted from 1 at the ramp's
+    start)."""
     end_times, levels = np.asarray(end_times, float), np.asarray(levels, float)
     if end_times.shape != levels.shape or end_times.ndim != 1 or end_times.size == 0:
         raise ValueError("one CM level is needed for each amplification end")
@@ -17,7 +17,15 @@ def settle_periods(end_times, levels, ramp_start, period, reference_periods=(16,
     reference = levels[(numbers >= first) & (numbers <= last)]
     if reference.size == 0:
         raise ValueError(f"no amplification ends in periods {first} to {last}")
-    settled = np.abs(levels - reference.mean()) <= WINDOW
+    return float(reference.mean())
+
+
+def settle_periods(end_times, levels, ramp_start, period, reference_periods=(16, 20)):
+    """Time from the ramp's start, in sample periods, to the first amplification end from which the output CM stays
+    within 5 mV of its mean over the reference periods, to the end of the record."""
+    reference = reference_level(end_times, levels, ramp_start, period, reference_periods)
+    end_times, levels = np.asarray(end_times, float), np.asarray(levels, float)
+    settled = np.abs(levels - reference) <= WINDOW
     outside = np.flatnonzero(~settled)
     if outside.size and outside[-1] == levels.size - 1:
         raise ValueError("the output CM is still outside the window at the last period")

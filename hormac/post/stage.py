@@ -1,11 +1,11 @@
-"""Ramp check and power of the whole-stage runs: python3 -m hormac.post.stage SAMPLES."""
+"""Ramp check and power of the whole-stage runs, and start-up where asked: python3 -m hormac.post.stage SAMPLES [--startup]."""
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hormac import power, ramp, wavefile
+from hormac import power, ramp, startup, wavefile
 
 CONVERSION = 500e-9
 # The switches open a driver delay after the bridged control edges, and the comparators kick the input pins at the
@@ -34,7 +34,18 @@ def conversions(table, count):
     return np.array(instants), ends, level
 
 
-def measure(folder, count):
+def common_mode(table, level):
+    """(amplification ends, output CM just before each) over the whole record, supply ramp included."""
+    time = table["time"]
+    ends = wavefile.crossings(time, table["v(ph2_ctl)"], level, rising=False)
+    if ends.size == 0:
+        raise SystemExit("no amplification phase in the record")
+    settled = ends - BEFORE_END
+    levels = (wavefile.sample(time, table["v(voutp)"], settled) + wavefile.sample(time, table["v(voutn)"], settled)) / 2
+    return ends, levels
+
+
+def measure(folder, count, with_startup=False):
     names = ["v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(voutp)", "v(voutn)", "v(ph1e_ctl)", "v(ph2_ctl)",
              "v(code1)", "v(code0)", "v(vdd)"] + [f"i({name})" for name in SOURCES]
     table = wavefile.read(Path(folder) / "stage.txt", names)
@@ -56,12 +67,27 @@ def measure(folder, count):
         volts = table["v(vdd)"] if name == "vsupply" else np.full_like(time, SOURCE_NODES[name])
         sources.append((volts, -table[f"i({name})"]))
     watts = power.average_power(time, sources, ends[0], CONVERSION, count - 1)
-    return result, watts, vin, residue, codes
+
+    if not with_startup:
+        return result, watts, vin, residue, codes, {}
+
+    # Start-up, counted from the start of the supply ramp at t = 0
+    cm_ends, cm_levels = common_mode(table, level)
+    try:
+        periods = startup.settle_periods(cm_ends, cm_levels, 0.0, CONVERSION)
+    except ValueError as error:
+        raise SystemExit(f"start-up: {error}") from None
+    cm = {"cm_settle_periods": periods, "cm_first_mv": cm_levels[0] * 1e3,
+          "cm_final_mv": startup.reference_level(cm_ends, cm_levels, 0.0, CONVERSION) * 1e3}
+    return result, watts, vin, residue, codes, cm
 
 
 def main():
+    if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["--startup"]):
+        raise SystemExit("usage: python3 -m hormac.post.stage SAMPLES [--startup]")
     count = int(sys.argv[1])
-    result, watts, vin, residue, codes = measure(os.environ.get("SIGNOFF_DIR", "."), count)
+    with_startup = sys.argv[2:] == ["--startup"]
+    result, watts, vin, residue, codes, cm = measure(os.environ.get("SIGNOFF_DIR", "."), count, with_startup)
     for index in np.flatnonzero(result.wrong):
         print(f"wrong sample {index}: vin {vin[index]*1e3:.2f} mV, code {codes[index]} (ideal {result.ideal_codes[index]}),"
               f" residue error {result.residue_error[index]*1e3:.3f} mV")
@@ -70,6 +96,8 @@ def main():
     print(f"offset_mv = {result.offset * 1e3:.4f}")
     print(f"residue_error_mv = {np.max(np.abs(result.residue_error)) * 1e3:.4f}")
     print(f"power_uw = {watts * 1e6:.2f}")
+    for name, value in cm.items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":
