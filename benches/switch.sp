@@ -1,31 +1,45 @@
-hormac_switch and hormac_sumswitch on-resistance and charge injection
+hormac_switch and hormac_sumswitch on-resistance, charge injection and the edges that open them
 
 vdd vdd 0 {vdd}
 vcmd cmd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-xdrv cmd on on_b vdd 0 hormac_driver
 
 * ON-RESISTANCE
+xdrv cmd on on_b vdd 0 hormac_driver
 va a 0 0.6
 vprobe b a 1m
 xron a b on vdd 0 hormac_switch
 
-* INJECTION INTO 0.5 PF
+* INJECTION INTO 0.5 PF, EACH DRIVER WITH ITS FAN-OUT IN HORMAC
 * The source side sees the 50 ohm of the vcmi and reference pins.
+* A DAC select line drives one switch to vrefp and one to vrefn.
+xdrv_dac cmd dac dac_b vdd 0 hormac_driver
 vl30 l30 0 0.30
 rl30 l30 s30 50
-xi30 s30 h30 on vdd 0 hormac_switch
+xi30 s30 h30 dac vdd 0 hormac_switch
 cl30 h30 0 0.5p
-vl60 l60 0 0.60
-rl60 l60 s60 50
-xi60 s60 h60 on vdd 0 hormac_switch
-cl60 h60 0 0.5p
 vl85 l85 0 0.85
 rl85 l85 s85 50
-xi85 s85 h85 on vdd 0 hormac_switch
+xi85 s85 h85 dac vdd 0 hormac_switch
 cl85 h85 0 0.5p
 
+* ph2 drives both flip-around switches and the eight transfer devices of the SC CMFB.
+xdrv_flip cmd flip flip_b vdd 0 hormac_driver
+vl60 l60 0 0.60
+rl60 l60 s60 50
+xi60 s60 h60 flip vdd 0 hormac_switch
+cl60 h60 0 0.5p
+xflip_other l60 l60 flip vdd 0 hormac_switch
+xtransfer_n1 l60 flip l60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xtransfer_n2 l60 flip l60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xtransfer_n3 l60 flip l60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xtransfer_n4 l60 flip l60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xtransfer_p1 l60 flip_b l60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xtransfer_p2 l60 flip_b l60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xtransfer_p3 l60 flip_b l60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xtransfer_p4 l60 flip_b l60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+
 * SUMMING-NODE SWITCH AT VCMI, PORT A ON THE HELD SIDE
-* Its own driver keeps the edges of the cases above as they were.
+* ph1e drives the two summing-node switches.
 xdrvs cmd son son_b vdd 0 hormac_driver
 vsa sa 0 0.30
 vsprobe sb sa 1m
@@ -73,6 +87,19 @@ echo "injection_0v85_fc = $&q85"
 meas tran hs_on find v(hs) at=19n
 meas tran hs_off find v(hs) at=35n
 let qsum = 0.5e-12 * (hs_off - hs_on) / 1e-15
+* opening edges of the switch gates, 90 % to 10 %
+let supply = v(vdd)
+let low = supply[0] / 10
+let high = supply[0] * 9 / 10
+meas tran dac_open trig v(dac) val=$&high fall=1 targ v(dac) val=$&low fall=1
+meas tran flip_open trig v(flip) val=$&high fall=1 targ v(flip) val=$&low fall=1
+meas tran sum_open trig v(son) val=$&high fall=1 targ v(son) val=$&low fall=1
+let dac_edge_ps = dac_open / 1p
+let flip_edge_ps = flip_open / 1p
+let sum_edge_ps = sum_open / 1p
+echo "dac_edge_ps = $&dac_edge_ps"
+echo "flip_edge_ps = $&flip_edge_ps"
+echo "sum_edge_ps = $&sum_edge_ps"
 echo "injection_fc = $&worst"
 echo "injection_sum_fc = $&qsum"
 .endc

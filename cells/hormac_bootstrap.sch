@@ -76,11 +76,12 @@ C {lab_pin.sym} 80 280 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 120 310 0 1 {name=l45 lab=mid}
 C {lab_pin.sym} 120 280 0 1 {name=l46 lab=vss}
 T {gate tied to vdd: MDIS never sees the boosted gate} 160 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=MDIS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=MDIS l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 250 0 1 {name=l47 lab=mid}
 C {lab_pin.sym} 380 280 0 0 {name=l48 lab=on_b}
 C {lab_pin.sym} 420 310 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 420 280 0 1 {name=l50 lab=vss}
+T {weak, so the gate first falls with the top plate and MPROT stays within the supply} 460 260 0 0 0.2 0.2 {}
 T {WIRE LOADS} -40 400 0 0 0.3 0.3 {}
 C {capa.sym} 100 500 0 0 {name=Cw1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 100 470 0 1 {name=l51 lab=gate}
