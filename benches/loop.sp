@@ -56,7 +56,7 @@ xcap_nb next_nb vcmi cap_cmim w=12.9u l=12.9u m=1
 * Each summing node is fed at DC from its own side's output, 0.3 V (vcm - vcmi) lower, through an inductor, as in
 * ota_ac. A mismatch sample's offset would otherwise drive the open-loop outputs to a rail, since the capacitive
 * feedback carries no DC.
-xota xn xp otap otan vcm cmc off on on off pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
+xota xn xp otap otan vcm cmc off on on off off on off on pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd 0 hormac_ota
 vdcp otap dcp 0.3
 vdcn otan dcn 0.3
 lxp dcp xp 1e9
