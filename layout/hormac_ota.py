@@ -1,4 +1,5 @@
 import os
+from itertools import combinations
 
 import pya
 
@@ -7,23 +8,23 @@ import pya
 # units. A device is drawn as that many units in parallel, each with w / units and fingers / units.
 DEVICES = {
     # input pair, feed-forward pair and their tails
-    "M1P": ("pmos", "fp", "inn", "s1", "s1", 26, 0.25, 4, 2),
-    "M1N": ("pmos", "fn", "inp", "s1", "s1", 26, 0.25, 4, 2),
-    "MT1": ("pmos", "s1", "pbias", "vdd", "vdd", 24, 1, 12, 2),
-    "MFP": ("pmos", "ffp", "inp", "sf", "vdd", 26, 0.25, 4, 2),
-    "MFN": ("pmos", "ffn", "inn", "sf", "vdd", 26, 0.25, 4, 2),
-    "MTF": ("pmos", "sf", "pbias", "vdd", "vdd", 24, 1, 12, 2),
-    "MFCP": ("pmos", "v2p", "ffcasc", "ffp", "ffp", 24, 0.25, 4, 1),
-    "MFCN": ("pmos", "v2n", "ffcasc", "ffn", "ffn", 24, 0.25, 4, 1),
+    "M1P": ("pmos", "fp", "inn", "s1", "s1", 32.5, 0.25, 5, 5),
+    "M1N": ("pmos", "fn", "inp", "s1", "s1", 32.5, 0.25, 5, 5),
+    "MT1": ("pmos", "s1", "pbias", "vdd", "vdd", 30, 1, 15, 1),
+    "MFP": ("pmos", "ffp", "inp", "sf", "vdd", 32.5, 0.25, 5, 5),
+    "MFN": ("pmos", "ffn", "inn", "sf", "vdd", 32.5, 0.25, 5, 5),
+    "MTF": ("pmos", "sf", "pbias", "vdd", "vdd", 30, 1, 15, 1),
+    "MFCP": ("pmos", "v2p", "ffcasc", "ffp", "ffp", 30, 0.25, 5, 1),
+    "MFCN": ("pmos", "v2n", "ffcasc", "ffn", "ffn", 30, 0.25, 5, 1),
     # folded cascode and stage-1 loads
-    "MSP": ("nmos", "fp", "nsink", "rsp", "vss", 21.84, 1, 24, 4),
-    "MSN": ("nmos", "fn", "nsink", "rsn", "vss", 21.84, 1, 24, 4),
-    "MNCP": ("nmos", "v1p", "ncasc", "fp", "vss", 15.9, 0.5, 6, 1),
-    "MNCN": ("nmos", "v1n", "ncasc", "fn", "vss", 15.9, 0.5, 6, 1),
-    "MPCP": ("pmos", "v1p", "pcasc", "plp", "vdd", 20, 0.5, 4, 4),
-    "MPCN": ("pmos", "v1n", "pcasc", "pln", "vdd", 20, 0.5, 4, 4),
-    "MPIP": ("pmos", "plp", "cm1", "vdd", "vdd", 6, 1.5, 6, 2),
-    "MPIN": ("pmos", "pln", "cm1", "vdd", "vdd", 6, 1.5, 6, 2),
+    "MSP": ("nmos", "fp", "nsink", "rsp", "vss", 27.3, 1, 30, 6),
+    "MSN": ("nmos", "fn", "nsink", "rsn", "vss", 27.3, 1, 30, 6),
+    "MNCP": ("nmos", "v1p", "ncasc", "fp", "vss", 19.9, 0.5, 6, 1),
+    "MNCN": ("nmos", "v1n", "ncasc", "fn", "vss", 19.9, 0.5, 6, 1),
+    "MPCP": ("pmos", "v1p", "pcasc", "plp", "vdd", 25, 0.5, 5, 5),
+    "MPCN": ("pmos", "v1n", "pcasc", "pln", "vdd", 25, 0.5, 5, 5),
+    "MPIP": ("pmos", "plp", "cm1", "vdd", "vdd", 7.5, 1.5, 6, 2),
+    "MPIN": ("pmos", "pln", "cm1", "vdd", "vdd", 7.5, 1.5, 6, 2),
     # CMFB1
     "MDA1": ("nmos", "cmx", "v1p", "ddp", "vss", 1.45, 0.5, 1, 1),
     "MDA2": ("nmos", "cm1", "v1ref", "ddp", "vss", 1.45, 0.5, 1, 1),
@@ -36,8 +37,8 @@ DEVICES = {
     # stage 2, its tail replica and loads
     "M2P": ("nmos", "v2p", "v1p", "t2", "vss", 24.7, 0.5, 24, 4),
     "M2N": ("nmos", "v2n", "v1n", "t2", "vss", 24.7, 0.5, 24, 4),
-    "MT2": ("nmos", "t2", "nf", "vss", "vss", 8.88, 1, 12, 2),
-    "MT2I": ("nmos", "t2", "cm2", "vss", "vss", 8.88, 1, 12, 2),
+    "MT2": ("nmos", "t2", "nf", "vss", "vss", 11.1, 1, 15, 1),
+    "MT2I": ("nmos", "t2", "cm2", "vss", "vss", 8.88, 1, 12, 1),
     "MPF": ("pmos", "nf", "pbias", "vdd", "vdd", 2, 1, 1, 1),
     "MCF": ("nmos", "nf", "v1ref", "df", "vss", 2.058, 0.5, 2, 1),
     "MNF": ("nmos", "df", "nf", "vss", "vss", 0.74, 1, 1, 1),
@@ -48,12 +49,12 @@ DEVICES = {
     "M3N": ("nmos", "outn", "v2n", "vss", "vss", 3.63, 0.5, 11, 1),
     "MP3P": ("pmos", "outp", "cmc", "vdd", "vdd", 12.57, 1, 11, 1),
     "MP3N": ("pmos", "outn", "cmc", "vdd", "vdd", 12.57, 1, 11, 1),
-    "MR3P": ("nmos", "cm2r", "v2p", "vss", "vss", 0.33, 0.5, 1, 1),
-    "MR3N": ("nmos", "cm2r", "v2n", "vss", "vss", 0.33, 0.5, 1, 1),
+    "MR3P": ("nmos", "cm2r", "v2p", "vss", "vss", 0.66, 0.5, 2, 1),
+    "MR3N": ("nmos", "cm2r", "v2n", "vss", "vss", 0.66, 0.5, 2, 1),
     "MRC": ("nmos", "cm2d", "ncasc", "cm2r", "vss", 5.3, 0.5, 2, 1),
     "MP2D": ("pmos", "cm2d", "cm2d", "vdd", "vdd", 4, 1, 1, 1),
     "MP2M": ("pmos", "cm2", "cm2d", "vdd", "vdd", 4.5, 1, 1, 1),
-    "MN2D": ("nmos", "d2", "cm2", "vss", "vss", 1.48, 1, 2, 1),
+    "MN2D": ("nmos", "d2", "cm2", "vss", "vss", 2.96, 1, 4, 1),
     "MC2D": ("nmos", "cm2", "v1ref", "d2", "vss", 4.117, 0.5, 4, 1),
     # SC CMFB switches
     "SRP1N": ("nmos", "crp", "ph1", "vcm", "vss", 0.5, 0.13, 1, 1),
@@ -72,6 +73,13 @@ DEVICES = {
     "STP2P": ("pmos", "crpb", "ph2_b", "cmc", "vdd", 0.5, 0.13, 1, 1),
     "STN2N": ("nmos", "crnb", "ph2", "cmc", "vss", 0.5, 0.13, 1, 1),
     "STN2P": ("pmos", "crnb", "ph2_b", "cmc", "vdd", 0.5, 0.13, 1, 1),
+    # preset switches
+    "SRPON": ("nmos", "outp", "preset", "vcm", "vss", 0.5, 0.13, 1, 1),
+    "SRPOP": ("pmos", "vcm", "preset_b", "outp", "vdd", 0.5, 0.13, 1, 1),
+    "SRNON": ("nmos", "outn", "preset", "vcm", "vss", 0.5, 0.13, 1, 1),
+    "SRNOP": ("pmos", "vcm", "preset_b", "outn", "vdd", 0.5, 0.13, 1, 1),
+    "SRCN": ("nmos", "cmc", "preset", "cmref", "vss", 0.5, 0.13, 1, 1),
+    "SRCP": ("pmos", "cmref", "preset_b", "cmc", "vdd", 0.5, 0.13, 1, 1),
     # reset switches
     "SON": ("nmos", "outp", "rsta", "outn", "vss", 0.5, 0.13, 1, 1),
     "SOP": ("pmos", "outp", "rsta_b", "outn", "vdd", 0.5, 0.13, 1, 1),
@@ -81,14 +89,14 @@ DEVICES = {
     "SV2P": ("pmos", "v2p", "rsta_b", "v2n", "vdd", 0.5, 0.13, 1, 1),
 }
 RESISTORS = {  # upper end, lower end, w (um), l (um)
-    "RSP": ("rsp", "vss", 0.5, 6.2),
-    "RSN": ("rsn", "vss", 0.5, 6.2),
+    "RSP": ("rsp", "vss", 0.625, 6.2),
+    "RSN": ("rsn", "vss", 0.625, 6.2),
     "RZP": ("outp", "zp", 0.5, 1.65),
     "RZN": ("outn", "zn", 0.5, 1.65),
 }
 CAPACITORS = {  # top plate, bottom plate, side (um)
-    "CM1P": ("zp", "v1n", 30.55),
-    "CM1N": ("zn", "v1p", 30.55),
+    "CM1P": ("zp", "v1n", 41.6),
+    "CM1N": ("zn", "v1p", 41.6),
     "CM2P": ("v2p", "v1p", 23.09),
     "CM2N": ("v2n", "v1n", 23.09),
     "CSP": ("outp", "cmc", 8.16),
@@ -99,31 +107,33 @@ CAPACITORS = {  # top plate, bottom plate, side (um)
 NET_PAIRS = {"inp": "inn", "fp": "fn", "rsp": "rsn", "ffp": "ffn", "plp": "pln", "v1p": "v1n", "ddp": "ddn",
              "v2p": "v2n", "outp": "outn", "zp": "zn", "crp": "crn", "crpb": "crnb"}
 partner_net = {one: other for pair in NET_PAIRS.items() for one, other in [pair, pair[::-1]]}
-PORTS = ["inp", "inn", "outp", "outn", "vcm", "cmc", "ph1", "ph1_b", "ph2", "ph2_b", "rsta", "rsta_b", "pbias", "pcasc",
-         "ncasc", "nsink", "ntail", "ffcasc", "v1ref", "cmref", "vdd", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "vcm", "cmc", "ph1", "ph1_b", "ph2", "ph2_b", "rsta", "rsta_b", "preset",
+         "preset_b", "pbias", "pcasc", "ncasc", "nsink", "ntail", "ffcasc", "v1ref", "cmref", "vdd", "vss"]
 
 # FLOORPLAN
 # Rows from the bottom. The centre of a row sits on the axis x = 0, the right half is the mirror image of the left
 # half with each device swapped for its partner, and the outer devices, which have no partner, go at the far ends. In a
 # centre group, whose right half is drawn mirrored too, "inter" interleaves the units of two devices symmetrically and
 # "cc" places them in common centroid with a dummy at each end whose gate, source and drain are tied to the given net.
+# An odd number of units a device cannot be mirrored, so "cc" then adds a dummy on the axis and picks the order whose
+# centroids coincide. Tails of equal size stand in for each other's mirror image.
 # The input pair's dummies are tied to s1, the pair's own well, because at vdd their drains would forward-bias into it.
-MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MSP MSN", "MNCP MNCN", "MPCP MPCN", "MPIP MPIN", "MDA1 MDB1",
+MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MT1 MTF", "MT2 MT2I", "MSP MSN", "MNCP MNCN", "MPCP MPCN", "MPIP MPIN", "MDA1 MDB1",
             "MDA2 MDB2", "MDTA MDTB", "MPD1 MPD2", "M2P M2N", "MPL2P MPL2N", "M3P M3N", "MP3P MP3N", "MR3P MR3N",
             "SRP1N SRN1N", "SRP1P SRN1P", "SRP2N SRN2N", "SRP2P SRN2P", "STP1N STN1N", "STP1P STN1P", "STP2N STN2N",
-            "STP2P STN2P", "RSP RSN", "RZP RZN", "CM1P CM1N", "CM2P CM2N", "CSP CSN", "CRP CRN"]
+            "STP2P STN2P", "SRPON SRNON", "SRPOP SRNOP", "RSP RSN", "RZP RZN", "CM1P CM1N", "CM2P CM2N", "CSP CSN", "CRP CRN"]
 ROWS = [
     {"name": "sense caps", "left": ["CSP", "CRP"]},
-    {"name": "nmos switches", "left": ["SRP1N", "SRP2N", "STP1N", "STP2N"]},
-    {"name": "pmos switches", "left": ["SRP1P", "SRP2P", "STP1P", "STP2P"]},
+    {"name": "nmos switches", "left": ["SRPON", "SRP1N", "SRP2N", "STP1N", "STP2N"], "centre": ["SRCN"]},
+    {"name": "pmos switches", "left": ["SRPOP", "SRP1P", "SRP2P", "STP1P", "STP2P"], "centre": ["SRCP"]},
     {"name": "compensation", "left": ["CM1P", "CM2P"]},
     {"name": "stage 3", "left": ["RZP", "M3P", "MR3P"], "centre": ["SON", "SV2N"], "outer": ["MN2D", "MC2D", "MRC"]},
-    {"name": "stage 2", "left": ["MT2", "MT2I", "MDTA", "MDA2", "MDA1"], "centre": [("inter", "M2P", "M2N")],
+    {"name": "stage 2", "left": ["MT2", "MDTA", "MDA2", "MDA1"], "centre": [("inter", "M2P", "M2N")],
      "outer": ["MCF", "MNF", "SV1N"]},
     {"name": "stage 2 and 3 loads", "left": ["MP3P", "MPL2P", "MFCP"], "centre": ["SV1P", "SV2P", "SOP"],
      "outer": ["MP2D", "MP2M"]},
     {"name": "sinks", "left": ["RSP", "MNCP"], "centre": [("inter", "MSP", "MSN")]},
-    {"name": "stage 1 loads", "left": ["MT1", "MTF", "MPCP", "MPCP", "MPCP", "MPCP", "MPD1"],
+    {"name": "stage 1 loads", "left": ["MT1", "MPCP", "MPCP", "MPCP", "MPCP", "MPCP", "MPD1"],
      "centre": [("inter", "MPIP", "MPIN")], "outer": ["MPF"]},
     {"name": "input pair", "centre": [("cc", "M1P", "M1N", "s1")], "ring": "bottom"},
     {"name": "feed-forward pair", "centre": [("cc", "MFP", "MFN", "vdd")], "ring": "top"},
@@ -315,9 +325,16 @@ def expand(item):
     units = DEVICES[first][-1]
     if kind == "inter":
         half = [first if index % 2 == 0 else second for index in range(units)]
+    elif units % 2 == 0:
+        half = [f"dummy:{first}:{tie[0]}"] + [first if index % 4 in (0, 3) else second for index in range(units)]
     else:
         dummy = f"dummy:{first}:{tie[0]}"
-        half = [dummy] + [first if index % 4 in (0, 3) else second for index in range(units)]
+        places = [x for x in range(-units, units + 1) if x]
+        order = min((places_of_first for places_of_first in combinations(places, units) if sum(places_of_first) == 0),
+                    key=lambda chosen: abs(sum(x * x for x in chosen) * 2 - sum(x * x for x in places)))
+        names = [first if x in order else second for x in places]
+        return ([(dummy, False)] + [(name, False) for name in names[:units]] + [(dummy, False)]
+                + [(name, True) for name in names[units:]] + [(dummy, True)])
     return [(name, False) for name in half] + [(name, True) for name in half[::-1]]
 
 
