@@ -115,13 +115,15 @@ PORTS = ["inp", "inn", "outp", "outn", "vcm", "cmc", "ph1", "ph1_b", "ph2", "ph2
 # half with each device swapped for its partner, and the outer devices, which have no partner, go at the far ends. In a
 # centre group, whose right half is drawn mirrored too, "inter" interleaves the units of two devices symmetrically and
 # "cc" places them in common centroid with a dummy at each end whose gate, source and drain are tied to the given net.
-# An odd number of units a device cannot be mirrored, so "cc" then adds a dummy on the axis and picks the order whose
-# centroids coincide. Tails of equal size stand in for each other's mirror image.
 # The input pair's dummies are tied to s1, the pair's own well, because at vdd their drains would forward-bias into it.
-MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MT1 MTF", "MT2 MT2I", "MSP MSN", "MNCP MNCN", "MPCP MPCN", "MPIP MPIN", "MDA1 MDB1",
-            "MDA2 MDB2", "MDTA MDTB", "MPD1 MPD2", "M2P M2N", "MPL2P MPL2N", "M3P M3N", "MP3P MP3N", "MR3P MR3N",
-            "SRP1N SRN1N", "SRP1P SRN1P", "SRP2N SRN2N", "SRP2P SRN2P", "STP1N STN1N", "STP1P STN1P", "STP2N STN2N",
-            "STP2P STN2P", "SRPON SRNON", "SRPOP SRNOP", "RSP RSN", "RZP RZN", "CM1P CM1N", "CM2P CM2N", "CSP CSN", "CRP CRN"]
+# Units of a device in odd number cannot stand in mirror image, so "cc" then puts one more dummy on the axis and picks
+# the order in which both centroids coincide. The tails have odd finger counts too, and MT1 and MTF, or MT2 and MT2I,
+# stand in for each other's mirror image.
+MIRRORED = ["M1P M1N", "MFP MFN", "MFCP MFCN", "MT1 MTF", "MT2 MT2I", "MSP MSN", "MNCP MNCN", "MPCP MPCN", "MPIP MPIN",
+            "MDA1 MDB1", "MDA2 MDB2", "MDTA MDTB", "MPD1 MPD2", "M2P M2N", "MPL2P MPL2N", "M3P M3N", "MP3P MP3N",
+            "MR3P MR3N", "SRP1N SRN1N", "SRP1P SRN1P", "SRP2N SRN2N", "SRP2P SRN2P", "STP1N STN1N", "STP1P STN1P",
+            "STP2N STN2N", "STP2P STN2P", "SRPON SRNON", "SRPOP SRNOP", "RSP RSN", "RZP RZN", "CM1P CM1N", "CM2P CM2N",
+            "CSP CSN", "CRP CRN"]
 ROWS = [
     {"name": "sense caps", "left": ["CSP", "CRP"]},
     {"name": "nmos switches", "left": ["SRPON", "SRP1N", "SRP2N", "STP1N", "STP2N"], "centre": ["SRCN"]},
