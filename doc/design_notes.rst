@@ -98,25 +98,77 @@ Layout
 
 hormac_ota is drawn by ``layout/hormac_ota.py`` (``make layout``, which writes ``build/gds/hormac_ota.gds``) from the
 kit's sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ptap1 and ntap1 PCells. Every size sits in one table at the top
-of the script, keyed by the schematic's instance names, and a device is drawn as one or more equal units in parallel.
+of the script, keyed by the schematic's instance names, and a device is drawn as one or more equal units in parallel,
+with a unit count that divides its finger count.
 The devices stand in rows by stage, each row centred on the axis of its matched group, with the right half the mirror
 image of the left:
 
-- the input pair and the feed-forward pair in common centroid with a dummy at each end, inside a ptap1 guard ring
-  (the input pair's dummies are tied to s1, its own well);
-- the fold sinks, the stage-1 loads and the stage-2 pair interleaved symmetrically (AB BA, or ABAB BABA for four
-  units a side);
-- Cm1, Cm2, the sense capacitors and the refresh capacitors in mirrored pairs.
+- the input pair and the feed-forward pair in common centroid inside a ptap1 guard ring, five one-finger units a
+  device with a dummy at each end and one on the axis (the input pair's dummies are tied to s1, its own well);
+- the fold sinks, the stage-1 loads and the stage-2 pair interleaved symmetrically;
+- the tails MT1 and MTF, and MT2 and MT2I, as each other's mirror image;
+- Cm1, Cm2, the sense capacitors and the refresh capacitors in mirrored pairs, and the preset switches of the two
+  outputs mirrored in the switch rows, with the cmc preset switches on the axis.
 
 Each pin drops on Metal2 to a Metal3 track in the channel above or below its row, and a net in several channels climbs
 on a Metal2 riser beside the rows. The two nets of a differential pair have mirrored tracks and risers. The script
 stops on an assertion if two nets come within 0.1 um on Metal1 to Metal3, which DRC alone would not report as a short.
-The extracted netlist holds the eight dummy fingers with gate, source and drain on one net, and signoff's lvs drops
-them as shorted dummies.
+The extracted netlist holds six dummy fingers with gate, source and drain on one net, and signoff's lvs drops
+them as shorted dummies. ``make pex`` merges the extracted fingers into the schematic's devices under their names
+(``hormac/pexmerge.py``), so the benches probe the drawn amplifier as they probe the schematic.
 ``layout/snapshot.py`` writes ``doc/hormac_ota_layout.png`` from the GDS.
 
-``signoff run signoff/hormac_ota.toml`` passes drc, lvs, pex and the dropped-via fault (which lvs catches), with an
-area of 40814 um2 and 1274 fF of wiring. Its ota_dc_gain row is not measured, for the reason in the last note below.
+``signoff run -j 2 signoff/hormac_ota.toml`` passes drc, lvs, pex, the ota_dc_gain row and the dropped-via fault
+(which lvs catches), with an area of 46804 um2 and 1469 fF of wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db extracted
+     - gain_db schematic
+     - ugf_mhz extracted
+     - ugf_mhz schematic
+     - rhp_zero_ratio extracted
+     - rhp_zero_ratio schematic
+   * - tt
+     - 105.39
+     - 105.39
+     - 49.44
+     - 49.86
+     - 11.69
+     - 24.74
+   * - ss_cold
+     - 110.17
+     - 110.17
+     - 54.61
+     - 56.59
+     - 8.37
+     - 10.52
+   * - ss_hot
+     - 93.78
+     - 93.78
+     - 30.12
+     - 27.47
+     - 8.09
+     - 11.32
+   * - ff_cold
+     - 110.13
+     - 110.13
+     - 68.62
+     - 71.63
+     - 12.11
+     - 24.81
+   * - ff_hot
+     - 86.57
+     - 86.58
+     - 23.90
+     - 23.18
+     - 28.33
+     - 26.29
+
+The extracted columns come from that run, the schematic columns from ``signoff sim -j 2 signoff/hormac.toml ota_ac
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot``.
 
 - **Guard ring too close to a well.** The first DRC run failed NW.f (0.24 um from an n-well to a substrate tie) at
   both sides of the ring, 0.2 um from the feed-forward cascodes' wells. The ring stood 3 um from the rows, but each
@@ -137,8 +189,8 @@ area of 40814 um2 and 1274 fF of wiring. Its ota_dc_gain row is not measured, fo
   row. The wiring fell from 1396 fF to 1274 fF and rhp_zero_ratio rose to 20.71, but the phase at 40 MHz is still
   -132.3 deg. The MDAC loop crosses over near 10 MHz, where the extracted phase is about 1.3 deg below the
   schematic's. rhp_zero_ratio moved between 8.6 and 26 with these small changes, so it follows the fit more than the
-  layout. These runs used ``signoff sim signoff/hormac_ota.toml ota_ac --corner tt``, read as in the last note, and
-  edited copies of its netlist run with ngspice.
+  layout. These runs used ``signoff sim signoff/hormac_ota.toml ota_ac --corner tt`` and edited copies of its
+  netlist run with ngspice.
 - **Unequal wiring on the two sides of a pair.** With tracks in name order and each riser on the side of its pins,
   cmc coupled 9.6 fF to outn and 3.3 fF to outp, and v1n coupled 20.6 fF to v2n against 12.1 fF between v1p and v2p
   (``signoff extract signoff/hormac_ota.toml hormac_ota``). Mirrored tracks and risers for each pair still left
@@ -150,61 +202,36 @@ area of 40814 um2 and 1274 fF of wiring. Its ota_dc_gain row is not measured, fo
   via. It now skips only the first v2p via of the whole layout, the top plate of CM2P, and lvs still fails.
 - **Finger widths off the grid.** M2P's 24.7 um in 24 fingers is 1.029 um a finger, which the PCell drew as
   1.025 um (24.6 um in all). The script now rounds each finger to 10 nm (1.03 um, 24.72 um in all) and stops if a
-  device would differ from the table by 0.5 % or more.
-- **ota_dc_gain not measured.** With hormac_bias listed as a cell whose layout is "", signoff reported the row as not
-  measured because hormac_bias had no layout, and ran the schematic instead, so the bias netlist is now included in
-  ``[spice]`` and only hormac_ota is listed. Every run is still voided, because ``benches/ota_ac.sp`` reads the
-  headroom and branch currents from devices by their schematic names (``@n.xota.xmt1.nsg13_lv_pmos[ids]`` and 30
-  more), and the extracted netlist numbers its devices. The AC analysis still completes, so the figures below were
-  read by running ``python3 -m hormac.post.ota_ac`` on each voided run's ``ota_ac.txt`` from ``signoff run
-  signoff/hormac_ota.toml``. They are not sign-off figures. The schematic column comes from ``signoff sim
-  signoff/hormac.toml ota_ac --corner CORNER``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - gain_db extracted
-     - gain_db schematic
-     - ugf_mhz extracted
-     - ugf_mhz schematic
-     - rhp_zero_ratio extracted
-     - rhp_zero_ratio schematic
-   * - tt
-     - 105.40
-     - 105.33
-     - 41.07
-     - 40.69
-     - 20.71
-     - 25.72
-   * - ss_cold
-     - 110.23
-     - 110.09
-     - 45.26
-     - 45.33
-     - 12.80
-     - 12.76
-   * - ss_hot
-     - 92.60
-     - 93.72
-     - 26.86
-     - 26.30
-     - 11.50
-     - 12.14
-   * - ff_cold
-     - 110.19
-     - 110.12
-     - 56.91
-     - 57.34
-     - 21.36
-     - 26.67
-   * - ff_hot
-     - 85.57
-     - 85.62
-     - 25.17
-     - 25.52
-     - 19.93
-     - 25.08
+  device would differ from the table by 0.5 % or more. After the resize, MNCP and MNCN (19.9 um in 6 fingers) are
+  drawn as 3.32 um fingers, 19.92 um in all.
+- **ota_dc_gain not measured.** ``benches/ota_ac.sp`` reads the headroom and branch currents from devices by their
+  schematic names (``@n.xota.xmt1.nsg13_lv_pmos[ids]`` and 30 more), and Magic's netlist numbers its fingers, so
+  every extracted run was voided. ``make pex`` now merges the fingers under the schematic's names, and the row is
+  measured on the drawn amplifier.
+- **Odd finger counts after the resize.** The input and feed-forward pairs went to 5 fingers a device and the tails
+  MT1, MTF and MT2 to 15, while a mirrored row holds every device an even number of times. Each pair is now five
+  one-finger units a device in the order ABABB ABAAB, with a dummy between the halves, which puts both centroids on
+  the axis. No such order exists without the middle dummy, because the ten places add up to an odd number. The
+  tails are one unit each, and the two tails of a row stand in each other's mirror place.
+- **Crossed feed-forward fault and the layout.** With the fault patch crossing the cascode drains in the schematic
+  only, ``signoff extract layout/extract.toml hormac_ota`` in a patched copy failed (MFCP and MFCN wired differently
+  in the layout). Since the benches simulate the drawn amplifier, the patch now crosses them in the layout table
+  too. The copy then matches, and its ``build/pex/hormac_ota.spice`` has MFCP on v2n and MFCN on v2p.
+- **Unequal cmc coupling to the outputs.** After the preset switches were added, the extracted netlist coupled cmc
+  8.1 fF to outp and 2.9 fF to outn, mostly along the single cmc riser, which runs on the left side near the outp
+  riser. A second cmc riser on the right brought the two to 8.1 and 6.9 fF, but added 37 fF of wiring, most of it
+  on cmc, and left crn 5.4 fF above crp, so the single riser stays.
+- **rhp_zero_ratio of the drawn amplifier.** The resized layout gives rhp_zero_ratio 11.69 at tt, 8.37 at ss_cold
+  and 8.09 at ss_hot, against 24.74, 10.52 and 11.32 for the schematic. The phase at 10 MHz is 1.2 deg below the
+  schematic's at tt (-83.1 against -81.9 deg) and 0.8 to 2.3 deg below at the other corners, as in the first layout.
+  With every coupling capacitor between two signal nets moved to ground at both ends, the tt figure was 19.43
+  (10.96 at ss_hot). Keeping only the outp-v1p and outn-v1n couplings gave 18.51, only v1-v2 18.84, and only
+  outp-v2p and outn-v2n 23.74. Spacing the output risers 3.6 um from their neighbours cut outp-v1p from 10.6 to
+  8.2 fF and left the ratio at 11.56. No single coupling accounts for the drop, and the figure is not a row of the
+  layout's configuration. The rhp_zero row of ``signoff/hormac.toml`` asks for at least 10, so it would miss at
+  ss_cold and ss_hot once that configuration simulates the drawn amplifier. These runs used ``signoff sim
+  signoff/hormac_ota.toml ota_ac --corner tt,ss_hot`` on edited copies of ``build/pex/hormac_ota.spice``, and the
+  phases were read from ``ota_ac.txt`` of the two runs named under the table.
 
 Noise attempts
 --------------
