@@ -221,17 +221,18 @@ The extracted columns come from that run, the schematic columns from ``signoff s
   8.1 fF to outp and 2.9 fF to outn, mostly along the single cmc riser, which runs on the left side near the outp
   riser. A second cmc riser on the right brought the two to 8.1 and 6.9 fF, but added 37 fF of wiring, most of it
   on cmc, and left crn 5.4 fF above crp, so the single riser stays.
-- **rhp_zero_ratio of the drawn amplifier.** The resized layout gives rhp_zero_ratio 11.69 at tt, 8.37 at ss_cold
-  and 8.09 at ss_hot, against 24.74, 10.52 and 11.32 for the schematic. The phase at 10 MHz is 1.2 deg below the
+- **rhp_zero_ratio of the drawn amplifier.** The resized layout gives rhp_zero_ratio 11.69 at tt, 8.37 at ss_cold and
+  8.09 at ss_hot, against 24.74, 10.52 and 11.32 for the schematic. The phase at 10 MHz is 1.2 deg below the
   schematic's at tt (-83.1 against -81.9 deg) and 0.8 to 2.3 deg below at the other corners, as in the first layout.
-  With every coupling capacitor between two signal nets moved to ground at both ends, the tt figure was 19.43
-  (10.96 at ss_hot). Keeping only the outp-v1p and outn-v1n couplings gave 18.51, only v1-v2 18.84, and only
-  outp-v2p and outn-v2n 23.74. Spacing the output risers 3.6 um from their neighbours cut outp-v1p from 10.6 to
-  8.2 fF and left the ratio at 11.56. No single coupling accounts for the drop, and the figure is not a row of the
-  layout's configuration. The rhp_zero row of ``signoff/hormac.toml`` asks for at least 10, so it would miss at
-  ss_cold and ss_hot once that configuration simulates the drawn amplifier. These runs used ``signoff sim
-  signoff/hormac_ota.toml ota_ac --corner tt,ss_hot`` on edited copies of ``build/pex/hormac_ota.spice``, and the
-  phases were read from ``ota_ac.txt`` of the two runs named under the table.
+  With every coupling capacitor between two signal nets moved to ground at both ends, the tt figure was 19.43 (10.96
+  at ss_hot). Keeping only the outp-v1p and outn-v1n couplings gave 18.51, only v1-v2 18.84, and only outp-v2p and
+  outn-v2n 23.74. Spacing the output risers 3.6 um from their neighbours cut outp-v1p from 10.6 to 8.2 fF and left the
+  ratio at 11.56. A 1.0 um track pitch cut the wiring from 1469 to 1397 fF and gave 12.35, with 0.17 deg more phase at
+  10 MHz, for 10 % more height, so the pitch stays 0.8 um. No single coupling accounts for the drop, and the figure is
+  not a row of the layout's configuration. The rhp_zero row of ``signoff/hormac.toml`` asks for at least 10, so it
+  would miss at ss_cold and ss_hot once that configuration simulates the drawn amplifier. These runs used ``signoff
+  sim signoff/hormac_ota.toml ota_ac --corner tt,ss_hot`` on edited copies of ``build/pex/hormac_ota.spice`` or of the
+  script, and the phases were read from ``ota_ac.txt`` of each run.
 
 Noise attempts
 --------------
