@@ -2,6 +2,9 @@ HORMAC MDAC settling: full-scale residue steps with 218.75 ns and 875 ns amplifi
 
 .include "../spice/hormac_mdac.spice"
 
+* KLU, as in the whole-stage decks, where it gave the same residues in about two thirds of the CPU time.
+.options klu
+
 .param tclk=31.25n tamp=218.75n edge=0.2n
 .param tconv={tamp + 9 * tclk}
 .param tstop={11 * tconv + 20n}

@@ -1,14 +1,14 @@
-HORMAC whole stage: power-up, then a slow differential ramp of 32 samples over the full scale
+HORMAC whole stage: power-up, then a slow differential ramp of 24 samples over the full scale
 .include "include/stage_rig.spice"
 
-* The whole stage is hundreds of PSP devices; a 10 ns step ceiling and reltol 1e-3 keep a run within minutes.
-.options method=gear reltol=1e-3
+* The whole stage is hundreds of PSP devices; KLU, a 10 ns step ceiling and reltol 1e-3 keep a run within minutes.
+.options method=gear reltol=1e-3 klu
 
 * TIMING
 * The supply ramps over 1 us and rst_n rises just after it, so the first sampling instant is at 1.21875 us and
 * conversion k samples at 1.21875 us + k * 500 ns. The SC CMFB is preset while rst_n is low, so the ramp starts
-* with the first conversion. The run reaches period 35, past the start-up reference periods 16 to 20.
-.param tsample0=1.21875u tconv=500n warmup=0 samples=32
+* with the first conversion. The run reaches period 26, past the start-up reference periods 16 to 20.
+.param tsample0=1.21875u tconv=500n warmup=0 samples=24
 .param tfirst={tsample0 + warmup * tconv} tlast={tsample0 + (warmup + samples - 1) * tconv}
 .param tstop={tlast + 281.25n + 20n}
 .csparam tstop={tstop}

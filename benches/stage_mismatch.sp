@@ -1,8 +1,8 @@
 HORMAC whole stage over mismatch: a short ramp of 12 samples around the thresholds and the ends
 .include "include/stage_rig.spice"
 
-* The whole stage is hundreds of PSP devices; a 10 ns step ceiling and reltol 1e-3 keep a run within minutes.
-.options method=gear reltol=1e-3
+* The whole stage is hundreds of PSP devices; KLU, a 10 ns step ceiling and reltol 1e-3 keep a run within minutes.
+.options method=gear reltol=1e-3 klu
 
 * TIMING
 * Start-up is judged in the stage bench, so the supply ramps over 200 ns and rst_n rises at 260 ns. The first

@@ -67,8 +67,8 @@ def test_known_settling_from_records(tmp_path):
     expected = 0.5 * (np.exp(-218.75 / 28) - np.exp(-875 / 28)) * 1e3
     assert figures["error_mv"] == pytest.approx(expected, rel=0.01)
     assert expected == pytest.approx(0.202, abs=0.001)
-    assert [figures[f"residue_{index}_mv"] for index in range(1, 6)] == pytest.approx([-499.8, 499.8, -499.8, 499.8, -499.8],
-                                                                                     abs=0.01)
+    residues = [figures[f"residue_{index}_mv"] for index in range(1, 6)]
+    assert residues == pytest.approx([-499.8, 499.8, -499.8, 499.8, -499.8], abs=0.01)
     assert figures["residue_long_4_mv"] == pytest.approx(500.0, abs=1e-6)
     assert figures["moving_error_mv"] == pytest.approx(expected, rel=0.01)
     assert figures["phase_ns"] == pytest.approx(218.75, abs=0.01)

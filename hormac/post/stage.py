@@ -1,4 +1,4 @@
-"""Ramp check and power of the whole-stage runs, and start-up where asked: python3 -m hormac.post.stage SAMPLES [--startup]."""
+"""Ramp check, power and start-up of the whole-stage runs: python3 -m hormac.post.stage SAMPLES [--startup]."""
 import os
 import sys
 from pathlib import Path
@@ -84,7 +84,7 @@ def measure(folder, count, with_startup=False):
 
 def main():
     if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["--startup"]):
-        raise SystemExit("usage: python3 -m hormac.post.stage SAMPLES [--startup]")
+        raise SystemExit(__doc__)
     count = int(sys.argv[1])
     with_startup = sys.argv[2:] == ["--startup"]
     result, watts, vin, residue, codes, cm = measure(os.environ.get("SIGNOFF_DIR", "."), count, with_startup)
