@@ -10,14 +10,14 @@ import numpy as np  # noqa: E402
 from hormac.post import stage  # noqa: E402
 
 
-def stage_ramp(folder, output, count=32):
+def stage_ramp(folder, output, count=24):
     result, watts, vin, residue, codes = stage.measure(folder, count)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     line = np.linspace(-0.5, 0.5, 401)
     for code in (0, 1, 2):
         band = (line > [-1, -0.125, 0.125][code]) & (line <= [-0.125, 0.125, 1][code])
         top.plot(line[band] * 1e3, (2 * line[band] - (code - 1) * 0.5) * 1e3, color="0.7", linewidth=1)
-    top.plot(vin * 1e3, residue * 1e3, "o", markersize=4, label="transistor stage, tt")
+    top.plot(vin * 1e3, residue * 1e3, "o", markersize=4, label="whole stage at tt, amplifier extracted")
     top.set_ylabel("residue (mV)")
     top.legend(loc="upper left")
     top.grid(True, alpha=0.3)

@@ -32,6 +32,17 @@ def test_dominant_pole_below_the_sweep_is_accepted():
     assert pm == pytest.approx(51.8, abs=0.5)
 
 
+def test_second_pole_near_the_sweep_start_is_accepted():
+    # poles at 100 Hz and 300 Hz and a zero at 3 kHz start the loop at -139 degrees, and above the zero it is
+    # 1e8 / f with a pole at 100 MHz: crossover at 78.6 MHz with 51.8 degrees of phase margin
+    s = 1j * FREQUENCY
+    gain = 1e7 * (1 + s / 3e3) / ((1 + s / 100) * (1 + s / 300) * (1 + s / 1e8))
+    assert np.degrees(np.angle(gain[0])) < -135
+    pm, gm, unity = loop.margins(FREQUENCY, gain)
+    assert unity == pytest.approx(7.86e7, rel=0.02)
+    assert pm == pytest.approx(51.8, abs=0.5)
+
+
 @pytest.mark.parametrize("dc_pole", [1e3, 1])
 def test_positive_loop_is_refused(dc_pole):
     # the same loops with their sign turned would read about 230 degrees of phase margin
