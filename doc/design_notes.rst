@@ -52,6 +52,41 @@ Switches, bootstrap and drivers
   half-size dummy: 448 ohm and 0.03 fC of injection at tt (switch bench, ron_sum_ohm and injection_sum_fc).
 - **Bootstrapped gate at 1.17 V in the noise deck.** An operating point does not keep the boost capacitor's charge.
   The noise deck charges each boost capacitor through a DC-only inductor path.
+- **Bootstrap overstress.** The bootstrap bench now prints VGS, VGD and VDS of every device of the cell, transients
+  included, as boosted_peak_v (devices on the boosted gate or the top plate) and logic_peak_v (the rest), with
+  gate to bulk apart. The first cut gave 1.545 V and 1.530 V at tt and 1.594 V and 1.670 V at ff_cold. Two
+  events cause it. At turn-off MDIS pulled the protected node to vss while the gate was still boosted, so MPROT
+  saw 1.59 V. At turn-on MTOP joins the top plate to the discharged gate while the bottom plate floats, so the
+  gate's charge pulls the bottom plate, and with it pgate, to -0.34 V until MIN conducts (MPG1 1.67 V, MPGU
+  1.64 V, MCHG and MTOP 1.47 V). MDIS is now 0.15 um / 0.6 um, so the gate first falls with the top plate
+  through MTOP and MPROT stays within 1.32 V. The turn-on dip is not fixed. Attempts run at ff_cold on an edited
+  copy of the cell's netlist in the bootstrap bench (schematic):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Worst VGS, VGD or VDS
+       - Why it failed
+     * - MBOT released late by a weak inverter
+       - 1.61 V
+       - the inverter's output was kicked to 1.48 V, and the bottom plate still fell to -0.28 V
+     * - MBOT released by an inverter on the protected gate node, MTOP 0.5 um / 1 um
+       - 1.59 V
+       - the weak MTOP let the gate lag the top plate at turn-off (MIN 1.57 V)
+     * - MBOT and MDIS sequenced by a NAND and a NOR of on and a delayed on
+       - 2.31 V
+       - the slow delay node was kicked beyond both rails (1.52 V with 20 fF on it)
+     * - transmission gate from the bottom plate to the input
+       - 1.65 V
+       - the top plate rose above vdd before the gate did (MCHG)
+     * - the NAND and NOR from a loaded three-inverter delay, MTOP 4 um, MPG1 0.15 um / 0.5 um
+       - 1.39 V on boosted devices
+       - the bottom plate still fell to -0.19 V, and the new logic nodes were kicked up to 0.1 V beyond the rails
+
+  At ff_cold every inverter output in these cells is kicked beyond the rails for tens of picoseconds by its input
+  edge; the bench prints the drivers' own as drive_beyond_rails_mv. Devices between the rails therefore cannot be
+  held to 1.32 V by a change in the bootstrap alone.
 - **Coincident breakpoints.** The driver bench stopped with 'timestep too small' where the clock and the driver's
   input had edges at the same instant; the bench clock starts 5 ns later.
 
@@ -80,7 +115,7 @@ Whole stage and benches
 - **Settling bench judged the wrong steps.** The first settling deck added the long run's extra time on top of a
   stop time that ngspice had already recomputed after ``alterparam``, so the long run had 15 phases and its last four
   had the opposite signs; error_mv read 1006 mV. The deck now uses the recomputed stop time, and the post step
-  requires ten phases of the stated lengths and residues near -FS, +FS, -FS, +FS.
+  requires eleven phases of the stated lengths and residues near -FS, +FS, -FS, +FS, -FS.
 - **Trapezoidal ringing.** With method=trap and reltol 1e-3 the whole-stage run rang between -200 V and +100 V at
   the clock edges and every residue was wrong. The whole-stage decks use gear.
 - **Sign of the current-injection ratio.** The first CM loop gains tended to -0.9 at high frequency. The ratio now
@@ -92,6 +127,92 @@ Whole stage and benches
 - **ngspice traps met.** ``ln`` as a parameter name is read as the natural logarithm inside the kit's wrapper
   expressions; ``vdd`` inside ``.control`` is the node vector, not the parameter; ``destroy`` of a missing plot
   prints "Error:", which voids a run; a foreach over device names inside ``@...[vsat]`` is not expanded.
+- **Amplifier open in the last gap.** The reset switches of hormac_ota opened with ph1 at the end of period 14,
+  while the top plates still tracked the input for a period after ph1e had opened. The summing nodes then carried
+  the input's movement through gap 15 into an open-loop amplifier, which drove its outputs away from balance before
+  ph2. hormac_ctrl now has a registered output rsta, high from period 8 to the ph2 edge and while rst_n is
+  low, and the reset switches take their gates from rsta and rsta_b. The settling bench has a fifth judged
+  conversion whose input moves at 3.1 mV/ns from the sampling instant to the ph2 edge. Its moving_error_mv is at most
+  0.019 mV (ff_hot) and error_mv at most 0.021 mV over the five corners, from ``signoff sim signoff/hormac.toml
+  settling --corner C`` on the schematic netlists, run before the deck took KLU.
+- **Start-up at the fast corners.** In the first cut's sign-off run the output CM at the end of the first
+  amplification was 899 mV at ff_cold, and the SC CMFB halves the error each conversion, so it took 10.001
+  periods. hormac_ctrl now drives preset while rst_n is low. It ties both outputs to vcm and cmc to cmref through
+  small transmission gates in the SC CMFB, so the sense capacitors start with the charge of the balanced state.
+  The stage bench counts the start-up (cm_settle_periods) and prints the CM at the first amplification end
+  (cm_first_mv). From ``signoff sim signoff/hormac.toml stage --corner C`` on the schematic netlists:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - cm_first_mv
+       - cm_settle_periods
+     * - tt
+       - 605.2
+       - 4.001
+     * - ss_cold
+       - 458.4
+       - 9.001
+     * - ss_hot
+       - 503.8
+       - 8.001
+     * - ff_cold
+       - 609.9
+       - 5.001
+     * - ff_hot
+       - 620.4
+       - 5.001
+
+  ss_cold is worse than in the first cut (7.001). There the preset gates are 0.5 um / 0.13 um and pass 0.6 V
+  poorly at 1.08 V and -40 C, and the supply is full for only 30 ns before rst_n rises. The class-A output stage
+  then holds the outputs 142 mV low when the preset ends. Keeping preset high through the first sampling phase
+  (the amplifier is in reset there anyway) and wider preset gates should remove it; that was not run.
+- **Settling droop at ff_hot.** The residue after 875 ns was 20 uV smaller than after 218.75 ns (droop_uv 20.36 at
+  ff_hot in the settling runs above). The leaking junctions on each summing node are the n+ to p-substrate junctions of
+  hormac_sumswitch: the drain of XMN and both diffusions of its dummy XMD, reverse-biased by vcmi (0.30 V).
+  LEAK_FIGURES Read along the long phase, the differential output moves by about 20 uV between 219 ns and 300 ns
+  and by 0.2 uV from 300 ns to 875 ns, so the figure is mostly the tail of the settling, not a leak. The output
+  CM, whose cmc node floats in the hold phase, falls by 0.48 mV over the same 575 ns.
+- **Mismatch ramp skipped its first level.** The staircase of stage_mismatch stepped one conversion early, so its
+  twelve judged conversions held the levels from -0.25 V up, with +0.5 V twice, and -0.5 V was never judged. Each
+  conversion k now samples level k.
+- **CPU time of the whole-stage benches.** The first cut spent 193 CPU-minutes in CI, 146 of them in stage and
+  stage_mismatch, at about 26 CPU-seconds a period. About 80 time points fall on each clock period, mostly after
+  the four breakpoints of the bench clock's edges. Neither a larger trtol nor 0.1 ns clock edges changed the time
+  points, and a smooth clock source without breakpoints stopped the co-simulation with a time reversal in the
+  Icarus shim. What was kept: KLU (the same residues within 0.2 uV in two thirds of the CPU time, on a copy of
+  the stage deck cut to 4 us and run at tt),
+  a 10 ns step ceiling, no conversions between reset and the ramp (the preset sets the CM), and in stage_mismatch
+  a 200 ns supply ramp. The stage ramp has 24 samples, 43.5 mV apart, from -0.5 V to +0.5 V. Both ends are
+  samples, and each threshold has three samples inside its 60 mV band and a judged decision on either side (71 mV
+  below and 103 mV above -Vref/4, and the mirror at +Vref/4). The residues of code 1 reach +-0.22 V, as with 32 samples.
+  The run reaches period 26. CPU time, from ``/usr/bin/time`` around ``signoff sim -j 1`` of each bench on the
+  schematic netlists, measured while other simulations shared the machine (load average 3 to 8), so the figures
+  run high:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - CPU seconds
+     * - stage
+       - tt, ss_cold, ss_hot, ff_cold, ff_hot
+       - 674, 701, 633, 837, 802 (61 minutes)
+     * - stage_mismatch
+       - 10 samples at tt
+       - 3679 (61 minutes)
+     * - settling
+       - tt, ss_cold, ss_hot, ff_cold, ff_hot, before KLU
+       - 141, 141, 138, 180, 149 (12.5 minutes)
+     * - ota_ac, loop, cm_loops, switch
+       - tt (switch at ss_cold)
+       - 5.5, 10.4, 11.5, 8.9
+
+  With thresholds at its first-cut 10 minutes the schematic configuration comes to about 150 CPU-minutes here,
+  short of the 110 aimed at. The 4 us copies ran at about 20 CPU-seconds a period on a quieter machine, which
+  would put stage and stage_mismatch at about 45 and 42 minutes.
 
 Noise attempts
 --------------
