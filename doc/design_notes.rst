@@ -53,14 +53,18 @@ Switches, bootstrap and drivers
 - **Bootstrapped gate at 1.17 V in the noise deck.** An operating point does not keep the boost capacitor's charge.
   The noise deck charges each boost capacitor through a DC-only inductor path.
 - **Bootstrap overstress.** The bootstrap bench now prints VGS, VGD and VDS of every device of the cell, transients
-  included, as boosted_peak_v (devices on the boosted gate or the top plate) and logic_peak_v (the rest), with
-  gate to bulk apart. The first cut gave 1.545 V and 1.530 V at tt and 1.594 V and 1.670 V at ff_cold. Two
-  events cause it. At turn-off MDIS pulled the protected node to vss while the gate was still boosted, so MPROT
-  saw 1.59 V. At turn-on MTOP joins the top plate to the discharged gate while the bottom plate floats, so the
-  gate's charge pulls the bottom plate, and with it pgate, to -0.34 V until MIN conducts (MPG1 1.67 V, MPGU
-  1.64 V, MCHG and MTOP 1.47 V). MDIS is now 0.15 um / 0.6 um, so the gate first falls with the top plate
-  through MTOP and MPROT stays within 1.32 V. The turn-on dip is not fixed. Attempts run at ff_cold on an edited
-  copy of the cell's netlist in the bootstrap bench (schematic):
+  included, as boosted_peak_v (devices on the boosted gate or the top plate) and logic_peak_v (the rest), with gate
+  to bulk apart, from ``signoff sim signoff/hormac.toml bootstrap --corner C`` on the schematic netlists. The first
+  cut gave boosted_peak_v of 1.545 V at tt and 1.594 V at ff_cold, and 1.530 V and 1.670 V gate to source. Two
+  events cause it. At turn-off MDIS pulled the protected node to vss while the gate was still boosted, so MPROT saw
+  1.59 V. At turn-on MTOP joins the top plate to the discharged gate while the bottom plate floats, so the gate's
+  charge pulls the bottom plate, and with it pgate, to -0.34 V until MIN conducts (MPG1 1.67 V, MPGU 1.64 V, MCHG
+  and MTOP 1.47 V). MDIS is now 0.15 um / 0.6 um, so the gate first falls with the top plate through MTOP. MPROT's
+  peak falls to 1.238 V at tt and 1.361 V at ff_cold, where what is left comes at a precharge edge of the bench
+  that kicks the held-off gate 40 mV below vss. boosted_peak_v is now 1.327 V at tt, 1.266 V at ss_cold, 1.193 V at
+  ss_hot, 1.462 V at ff_cold and 1.448 V at ff_hot, set by the turn-on dip, which is not fixed. logic_peak_v is
+  1.522, 1.435, 1.380, 1.662 and 1.613 V in the same order. Attempts run at ff_cold on an edited copy of the cell's
+  netlist in the bootstrap bench (schematic):
 
   .. list-table::
      :header-rows: 1
@@ -129,18 +133,18 @@ Whole stage and benches
   prints "Error:", which voids a run; a foreach over device names inside ``@...[vsat]`` is not expanded.
 - **Amplifier open in the last gap.** The reset switches of hormac_ota opened with ph1 at the end of period 14,
   while the top plates still tracked the input for a period after ph1e had opened. The summing nodes then carried
-  the input's movement through gap 15 into an open-loop amplifier, which drove its outputs away from balance before
-  ph2. hormac_ctrl now has a registered output rsta, high from period 8 to the ph2 edge and while rst_n is
+  the input's movement through gap 15 into an open-loop amplifier, which can drive its outputs toward the rails
+  before ph2. hormac_ctrl now has a registered output rsta, high from period 8 to the ph2 edge and while rst_n is
   low, and the reset switches take their gates from rsta and rsta_b. The settling bench has a fifth judged
-  conversion whose input moves at 3.1 mV/ns from the sampling instant to the ph2 edge. Its moving_error_mv is at most
-  0.019 mV (ff_hot) and error_mv at most 0.021 mV over the five corners, from ``signoff sim signoff/hormac.toml
-  settling --corner C`` on the schematic netlists, run before the deck took KLU.
+  conversion whose input moves at 3.1 mV/ns from the sampling instant to the ph2 edge. Its moving_error_mv is at
+  most 0.019 mV (ff_hot) and error_mv at most 0.021 mV over the five corners, from ``signoff sim
+  signoff/hormac.toml settling --corner C`` on the schematic netlists, run before the deck took KLU.
 - **Start-up at the fast corners.** In the first cut's sign-off run the output CM at the end of the first
-  amplification was 899 mV at ff_cold, and the SC CMFB halves the error each conversion, so it took 10.001
-  periods. hormac_ctrl now drives preset while rst_n is low. It ties both outputs to vcm and cmc to cmref through
-  small transmission gates in the SC CMFB, so the sense capacitors start with the charge of the balanced state.
-  The stage bench counts the start-up (cm_settle_periods) and prints the CM at the first amplification end
-  (cm_first_mv). From ``signoff sim signoff/hormac.toml stage --corner C`` on the schematic netlists:
+  amplification was 899 mV at ff_cold, and the SC CMFB halves the error each conversion, so it took 10.001 periods.
+  hormac_ctrl now drives preset while rst_n is low. It ties both outputs to vcm and cmc to cmref through small
+  transmission gates in the SC CMFB, so the sense capacitors start with the charge of the balanced state. The stage
+  bench counts the start-up (cm_settle_periods) and prints the CM at the first amplification end (cm_first_mv).
+  From ``signoff sim signoff/hormac.toml stage --corner C`` on the schematic netlists:
 
   .. list-table::
      :header-rows: 1
@@ -169,27 +173,29 @@ Whole stage and benches
   then holds the outputs 142 mV low when the preset ends. Keeping preset high through the first sampling phase
   (the amplifier is in reset there anyway) and wider preset gates should remove it; that was not run.
 - **Settling droop at ff_hot.** The residue after 875 ns was 20 uV smaller than after 218.75 ns (droop_uv 20.36 at
-  ff_hot in the settling runs above). The leaking junctions on each summing node are the n+ to p-substrate junctions of
-  hormac_sumswitch: the drain of XMN and both diffusions of its dummy XMD, reverse-biased by vcmi (0.30 V).
-  LEAK_FIGURES Read along the long phase, the differential output moves by about 20 uV between 219 ns and 300 ns
-  and by 0.2 uV from 300 ns to 875 ns, so the figure is mostly the tail of the settling, not a leak. The output
-  CM, whose cmc node floats in the hold phase, falls by 0.48 mV over the same 575 ns.
+  ff_hot in the settling runs above). The leaking junctions on each summing node are the n+ to p-substrate
+  junctions of hormac_sumswitch: the drain of XMN and both diffusions of its dummy XMD, reverse-biased by vcmi
+  (0.30 V). An operating point of hormac_sumswitch alone at ff_hot, off, with both sides at 0.30 V, puts 152 pA
+  into the summing node, the junctions and the dummy's gate together. It is the same on both sides, so it moves the
+  output CM by about 0.3 mV/us and cancels in the residue. Read along the long phase, the differential output moves
+  by about 20 uV between 219 ns and 300 ns and by 0.2 uV from 300 ns to 875 ns, so the figure is mostly the tail of
+  the settling, not a leak. The output CM, whose cmc node floats in the hold phase, falls by 0.48 mV over the same
+  575 ns.
 - **Mismatch ramp skipped its first level.** The staircase of stage_mismatch stepped one conversion early, so its
   twelve judged conversions held the levels from -0.25 V up, with +0.5 V twice, and -0.5 V was never judged. Each
   conversion k now samples level k.
 - **CPU time of the whole-stage benches.** The first cut spent 193 CPU-minutes in CI, 146 of them in stage and
   stage_mismatch, at about 26 CPU-seconds a period. About 80 time points fall on each clock period, mostly after
-  the four breakpoints of the bench clock's edges. Neither a larger trtol nor 0.1 ns clock edges changed the time
-  points, and a smooth clock source without breakpoints stopped the co-simulation with a time reversal in the
-  Icarus shim. What was kept: KLU (the same residues within 0.2 uV in two thirds of the CPU time, on a copy of
-  the stage deck cut to 4 us and run at tt),
-  a 10 ns step ceiling, no conversions between reset and the ramp (the preset sets the CM), and in stage_mismatch
-  a 200 ns supply ramp. The stage ramp has 24 samples, 43.5 mV apart, from -0.5 V to +0.5 V. Both ends are
-  samples, and each threshold has three samples inside its 60 mV band and a judged decision on either side (71 mV
-  below and 103 mV above -Vref/4, and the mirror at +Vref/4). The residues of code 1 reach +-0.22 V, as with 32 samples.
-  The run reaches period 26. CPU time, from ``/usr/bin/time`` around ``signoff sim -j 1`` of each bench on the
-  schematic netlists, measured while other simulations shared the machine (load average 3 to 8), so the figures
-  run high:
+  the four breakpoints of the bench clock's edges. A larger trtol left the time points as they were and 0.1 ns
+  clock edges removed 1 % of them, and a smooth clock source without breakpoints stopped the co-simulation with a
+  time reversal in the Icarus shim. What was kept: KLU (the same residues within 0.2 uV in two thirds of the CPU
+  time, on a copy of the stage deck cut to 4 us and run at tt), a 10 ns step ceiling, no conversions between reset
+  and the ramp (the preset sets the CM), and in stage_mismatch a 200 ns supply ramp. The stage ramp has 24 samples,
+  43.5 mV apart, from -0.5 V to +0.5 V. Both ends are samples, and each threshold has three samples inside its 60
+  mV band and a judged decision on either side (71 mV below and 103 mV above -Vref/4, and the mirror at +Vref/4).
+  The residues of code 1 reach +-0.22 V, as with 32 samples. The run reaches period 26. CPU time, from
+  ``/usr/bin/time`` around ``signoff sim -j 1`` of each bench on the schematic netlists, measured while other
+  simulations shared the machine (load average 3 to 8), so the figures run high:
 
   .. list-table::
      :header-rows: 1
@@ -211,7 +217,7 @@ Whole stage and benches
        - 5.5, 10.4, 11.5, 8.9
 
   With thresholds at its first-cut 10 minutes the schematic configuration comes to about 150 CPU-minutes here,
-  short of the 110 aimed at. The 4 us copies ran at about 20 CPU-seconds a period on a quieter machine, which
+  above the 110 that would leave room for the extracted amplifier within 150. The 4 us copies ran at about 20 CPU-seconds a period on a quieter machine, which
   would put stage and stage_mismatch at about 45 and 42 minutes.
 
 Noise attempts
