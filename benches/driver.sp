@@ -78,7 +78,8 @@ xrx clk clk_out vdd_rx 0 hormac_clockrx
 cclk clk_out 0 60f
 
 .control
-tran 2p 160n
+* A 20 ps step ceiling resolves the 0.1 ns edges; the loads' latches and bootstraps made 2 ps too slow.
+tran 2p 160n 0 20p
 let supply = v(vdd)
 let half = supply[0] / 2
 let low = supply[0] / 10

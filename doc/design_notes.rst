@@ -93,6 +93,14 @@ Switches, bootstrap and drivers
   held to 1.32 V by a change in the bootstrap alone.
 - **Coincident breakpoints.** The driver bench stopped with 'timestep too small' where the clock and the driver's
   input had edges at the same instant; the bench clock starts 5 ns later.
+- **Drivers with their fan-out.** The driver and switch benches first loaded every driver with one 0.1 pF capacitor
+  or with the switches of the bench. Each driver now carries the gates it drives in hormac, and the clock receiver
+  the clock pins of the 18 flip-flops of hormac_ctrl (2.8 fF each in the kit's typical library) and 10 fF of route.
+  From ``signoff sim signoff/hormac.toml driver --corner ss_cold`` and ``switch --corner ss_cold``: the slowest
+  driver is a DAC select line, 208 ps from input to output and 170 ps from 10 % to 90 %, ph2 gives 205 ps and 159
+  ps, and the receiver 411 ps and 332 ps. The switch gates open in 142 ps (DAC), 138 ps (flip-around) and 84 ps
+  (summing node), the flip-around switch reaches 1713 ohm at 0.59 V and the summing switch 886 ohm. The 2 ps step
+  ceiling of the driver bench took more than 5 CPU-minutes a corner with these loads; 20 ps takes 50 s.
 
 Sub-ADC
 -------
@@ -212,9 +220,12 @@ Whole stage and benches
      * - settling
        - tt, ss_cold, ss_hot, ff_cold, ff_hot, before KLU
        - 141, 141, 138, 180, 149 (12.5 minutes)
-     * - ota_ac, loop, cm_loops, switch
-       - tt (switch at ss_cold)
-       - 5.5, 10.4, 11.5, 8.9
+     * - ota_ac, loop, cm_loops, noise
+       - tt (noise at 125 C)
+       - 5.5, 10.4, 11.5, 10.2
+     * - switch, bootstrap, driver
+       - ss_cold, ff_cold, ss_cold
+       - 8.9, 56.5, 50.9
 
   With thresholds at its first-cut 10 minutes the schematic configuration comes to about 150 CPU-minutes here,
   above the 110 that would leave room for the extracted amplifier within 150. The 4 us copies ran at about 20 CPU-seconds a period on a quieter machine, which
