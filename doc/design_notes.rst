@@ -228,8 +228,8 @@ Whole stage and benches
        - 8.9, 56.5, 50.9
 
   With thresholds at its first-cut 10 minutes the schematic configuration comes to about 150 CPU-minutes here,
-  above the 110 that would leave room for the extracted amplifier within 150. The 4 us copies ran at about 20 CPU-seconds a period on a quieter machine, which
-  would put stage and stage_mismatch at about 45 and 42 minutes.
+  above the 110 that would leave room for the extracted amplifier within 150. The 4 us copies ran at about 20
+  CPU-seconds a period on a quieter machine, which would put stage and stage_mismatch at about 45 and 42 minutes.
 
 Noise attempts
 --------------
