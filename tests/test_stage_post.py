@@ -49,7 +49,8 @@ def record(path, conversions=24, cm_error=0.3, halving=2.0, supply_current=200e-
 
 
 def test_ramp_power_and_startup(tmp_path):
-    result, watts, _, _, _, cm = stage.measure(record(tmp_path), 20, with_startup=True)
+    result, watts, _, _, _ = stage.measure(record(tmp_path), 20)
+    cm = stage.startup_figures(tmp_path)
     assert result.wrong_samples == 0
     assert watts == pytest.approx(240e-6, rel=1e-3)
     # 300 mV halving each conversion is within 5 mV after the sixth end, at 1.5 us + 5 * 500 ns
@@ -59,18 +60,14 @@ def test_ramp_power_and_startup(tmp_path):
 
 
 def test_slower_cm_loop_counts_later(tmp_path):
-    fast = stage.measure(record(tmp_path), 20, with_startup=True)[5]["cm_settle_periods"]
-    slow = stage.measure(record(tmp_path, halving=1.5), 20, with_startup=True)[5]["cm_settle_periods"]
+    fast = stage.startup_figures(record(tmp_path))["cm_settle_periods"]
+    slow = stage.startup_figures(record(tmp_path, halving=1.5))["cm_settle_periods"]
     assert slow - fast == pytest.approx(4, abs=0.01)
-
-
-def test_no_startup_figures_unless_asked(tmp_path):
-    assert stage.measure(record(tmp_path), 20)[5] == {}
 
 
 def test_short_record_cannot_give_a_start_up(tmp_path):
     with pytest.raises(SystemExit, match="periods 16 to 20"):
-        stage.measure(record(tmp_path, conversions=10), 10, with_startup=True)
+        stage.startup_figures(record(tmp_path, conversions=10))
 
 
 def post(folder, *arguments):

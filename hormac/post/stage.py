@@ -45,7 +45,7 @@ def common_mode(table, level):
     return ends, levels
 
 
-def measure(folder, count, with_startup=False):
+def measure(folder, count):
     names = ["v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(voutp)", "v(voutn)", "v(ph1e_ctl)", "v(ph2_ctl)",
              "v(code1)", "v(code0)", "v(vdd)"] + [f"i({name})" for name in SOURCES]
     table = wavefile.read(Path(folder) / "stage.txt", names)
@@ -67,11 +67,14 @@ def measure(folder, count, with_startup=False):
         volts = table["v(vdd)"] if name == "vsupply" else np.full_like(time, SOURCE_NODES[name])
         sources.append((volts, -table[f"i({name})"]))
     watts = power.average_power(time, sources, ends[0], CONVERSION, count - 1)
+    return result, watts, vin, residue, codes
 
-    if not with_startup:
-        return result, watts, vin, residue, codes, {}
 
-    # Start-up, counted from the start of the supply ramp at t = 0
+def startup_figures(folder):
+    """Start-up of the output CM, counted in periods from the start of the supply ramp at t = 0."""
+    table = wavefile.read(Path(folder) / "stage.txt", ["v(voutp)", "v(voutn)", "v(ph2_ctl)", "v(vdd)"])
+    time = table["time"]
+    level = float(np.median(table["v(vdd)"][time > time[-1] / 2])) / 2
     cm_ends, cm_levels = common_mode(table, level)
     try:
         periods = startup.settle_periods(cm_ends, cm_levels, 0.0, CONVERSION)
@@ -79,7 +82,7 @@ def measure(folder, count, with_startup=False):
         raise SystemExit(f"start-up: {error}") from None
     cm = {"cm_settle_periods": periods, "cm_first_mv": cm_levels[0] * 1e3,
           "cm_final_mv": startup.reference_level(cm_ends, cm_levels, 0.0, CONVERSION) * 1e3}
-    return result, watts, vin, residue, codes, cm
+    return cm
 
 
 def main():
@@ -87,7 +90,9 @@ def main():
         raise SystemExit(__doc__)
     count = int(sys.argv[1])
     with_startup = sys.argv[2:] == ["--startup"]
-    result, watts, vin, residue, codes, cm = measure(os.environ.get("SIGNOFF_DIR", "."), count, with_startup)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    result, watts, vin, residue, codes = measure(folder, count)
+    cm = startup_figures(folder) if with_startup else {}
     for index in np.flatnonzero(result.wrong):
         print(f"wrong sample {index}: vin {vin[index]*1e3:.2f} mV, code {codes[index]} (ideal {result.ideal_codes[index]}),"
               f" residue error {result.residue_error[index]*1e3:.3f} mV")
