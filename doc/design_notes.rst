@@ -523,6 +523,93 @@ The extracted columns come from that run, the schematic columns from ``signoff s
   sim signoff/hormac_ota.toml ota_ac --corner tt,ss_hot`` on edited copies of ``build/pex/hormac_ota.spice`` or of the
   script, and the phases were read from ``ota_ac.txt`` of each run.
 
+Extracted amplifier in the whole stage
+--------------------------------------
+
+Every bench of ``signoff/hormac.toml`` simulates hormac_ota as extracted from its layout, with the schematic
+capacitor array around it. The figures below come from one run of ``signoff run -j 6 signoff/hormac.toml``, made
+before the loop-window and preset changes described below, which move none of them.
+
+- **Extracted amplifier 2.7 times slower.** Magic extracts every gate finger as a device, so the amplifier grew
+  from 84 PSP instances to 322, and the settling bench at tt took 319 CPU-seconds against 118 on the schematic.
+  ``hormac.pexmerge`` (``make pex``) merges the fingers that share model, length and terminals into the schematic's
+  device, with the summed width, finger count and junction areas, and keeps every extracted capacitor; the
+  configurations sign off on that netlist through their ``extracted`` key, which signoff matches against the
+  schematic. The settling bench then took 135 CPU-seconds.
+- **Device probes on the extracted amplifier.** ota_ac reads headroom and branch currents as ``@n.xota.xm1p...``,
+  and Magic's netlist numbers its devices, so every run failed. The merged netlist keeps the schematic's names,
+  and the probes work on both.
+- **Crossed feed-forward fault refused at ff_cold.** With the extracted amplifier the faulted loop starts at
+  -135.4 degrees at 1 kHz, because the crossed drains put a second pole near the start of the sweep, and the
+  margin function refused it as a positive loop; signoff counts a refused run as no catch. A negative loop can
+  start anywhere between 0 and -180 degrees, and a sign error moves one that starts between 0 and -135 degrees
+  above +45, so the window is now -180 to +45 degrees. The faulted loop then gives 55.8 degrees and 1.95 dB at
+  ff_cold and 35.7 degrees at ff_hot. Starting the sweep at 100 Hz was tried first and failed at every corner,
+  because the DC paths of the bench close the loop with the opposite sign there.
+- **Start-up at ss_cold with the extracted amplifier.** cm_settle_periods was 10.001 at ss_cold, against 9.001 on
+  the schematic. The preset transmission gates (0.5 um / 0.13 um) pass 0.6 V poorly at 1.08 V and -40 C, and the
+  supply is complete only 10 ns before rst_n rises, so the sense capacitors start undercharged. The preset now
+  lasts from reset through the first sampling phase, while the amplifier is held in reset anyway, and is released
+  at the first ph2 edge with rsta.
+- **Right-half-plane zero of the drawn amplifier.** See the layout notes: rhp_zero_ratio is 8.09 at ss_hot and 8.37
+  at ss_cold extracted, against 10, so the row stands in ``signoff/pending``.
+
+.. list-table:: Extracted amplifier, ``signoff run -j 6 signoff/hormac.toml`` (noise is a .noise estimate at 125 C)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain_db (ota_ac)
+     - 105.39
+     - 110.17
+     - 93.78
+     - 110.13
+     - 86.57
+   * - rhp_zero_ratio (ota_ac)
+     - 11.69
+     - 8.37
+     - 8.09
+     - 12.11
+     - 28.33
+   * - headroom_mv (ota_ac)
+     - 42.2
+     - 53.4
+     - -71.3
+     - 50.2
+     - -64.3
+   * - pm_deg, gm_db (loop)
+     - 94.45, 17.84
+     - 95.23, 15.44
+     - 90.26, 16.97
+     - 95.19, 17.09
+     - 81.63, 23.81
+   * - error_mv (settling)
+     - 0.0050
+     - 0.0311
+     - 0.2278
+     - 0.0001
+     - 0.0433
+   * - moving_error_mv (settling)
+     - 0.0012
+     - 0.0060
+     - 0.0665
+     - 0.0001
+     - 0.0283
+   * - input_uvrms at 125 C (noise)
+     - 185.3
+     - 180.5
+     - 180.5
+     - 199.0
+     - 199.0
+
+Extraction left the DC gain and the headroom unchanged, since it adds capacitance only. It took 1 to 2 degrees of
+loop phase margin and up to 4 dB of gain margin (ss_cold), more than halved rhp_zero_ratio at tt and the slow
+corners, raised ss_hot settling from 0.2085 to 0.2278 mV, and moved noise by under 1 uV.
+
 Noise attempts
 --------------
 

@@ -126,54 +126,62 @@ marked as estimates.
      - With the first-cut amplifier the noise was 210.0 uV at tt and 222.5 uV at ff, both at 125 C. The loads,
        sinks and flicker of stage 1 are each as large as the input pair's thermal share.
      - serious
-     - The amplifier was resized for more current and smaller load and sink shares, judged together with
-       settling at ss_hot, with a 190 uV aim at every corner.
+     - Stage 1 and the feed-forward pair run at 1.25 times the current with Cm1 at 2.6 pF, judged together with
+       settling at ss_hot. The row is met (199.0 uV at ff extracted); the 190 uV aim is missed at ff and stands in
+       ``signoff/pending``.
      - Row ``noise`` at every corner at 125 C, with the shares printed; row ``settling`` at ss_hot.
    * - R16
      - The smallest VDS - Vdsat of the gain devices was -70 mV at ss_hot and -67 mV at ff_hot (stage-2 pair) and
        42 mV at tt (feed-forward cascodes).
      - serious
-     - At least 50 mV at every corner, printed with the device's name.
+     - The margin is printed with the device's name. 50 mV at every corner is not met (-71.3 mV at ss_hot,
+       -64.3 mV at ff_hot): the feed-forward branch and the stage-2 pair need V2 on opposite sides of what the
+       output device allows, so it stands in ``signoff/pending``.
      - ota_ac's ``headroom_mv`` and device name at every corner; row ``dc_gain``.
    * - R17
      - At ff_cold the output CM was 899 mV at the first amplification end and halved its error each conversion,
        so it settled within 5 mV only after 10.001 periods.
      - serious
-     - The SC CMFB's start from power-up was changed, with at most 9 periods at every corner as the aim; the
-       figure now comes from the whole-stage run, which starts from the same supply ramp.
+     - Preset switches set the SC CMFB's charge (outputs to vcm, its control node to cmref) from reset to the
+       first ph2 edge; the figure now comes from the whole-stage run, which starts from the same supply ramp.
      - Row ``startup`` (stage.cm_settle_periods).
    * - R18
      - An order-12 fit put five poles and four zeros near one dominant pole, and the right-half-plane zero ratio
        moved between 15 and 28 with small changes (12.1 at ss_hot).
      - serious
-     - The fit order is the smallest that meets stated magnitude and phase errors up to 3 GHz, cancelling pairs
-       are merged, and the fit error is printed.
+     - The fit order is the smallest that meets 0.3 dB and 2 degrees up to 3 GHz, cancelling pairs are merged,
+       and the fit error is printed. The drawn amplifier gives 8.09 at ss_hot, so the row and the aim of 15
+       stand in ``signoff/pending``.
      - Row ``rhp_zero``; tests of the fit on a known response with a right-half-plane zero beside a
        left-half-plane one.
    * - R19
      - Three whole-stage mismatch samples drew 294.0, 214.9 and 276.0 uW against 265.1 uW, so gm3 and the phase
        margin moved with mismatch and no run checked stability over it.
      - moderate
-     - The cause was found and the stage-3 current spread held within 10 %.
+     - The cause was found: CMFB2 compares the replica current with a difference of load currents, which
+       multiplies their mismatch. The spread is still 47 % and stands in ``signoff/pending``.
      - Power printed in every stage_mismatch sample; the make target that runs loop and ota_ac over the 10
        fixed seeds, recorded in the design notes.
    * - R20
      - At ff_hot the residue after 875 ns was 20 uV smaller than after 218.75 ns, so the settling figure there
        was junction leakage on the summing nodes.
      - minor
-     - The leaking junctions are named in the design notes and the droop is printed.
+     - The leaking junctions are the n+ diffusions of hormac_sumswitch (its switch drain and its dummy), named
+       in the design notes; the droop is printed.
      - The settling bench's droop figure.
    * - R21
      - The bootstrap switch showed 1.53 V from gate to source for under a nanosecond at the start of tracking.
      - serious
-     - VGS, VGD and VDS of every bootstrapped device within 1.32 V at every corner, transients included.
+     - Turn-off overstress was removed with a weaker discharge device. The turn-on dip still gives 1.46 V at
+       ff_cold, so the aim of 1.32 V at every corner stands in ``signoff/pending``.
      - The peaks printed by the bootstrap bench at every corner.
    * - R22
      - CI took 29 min 24 s on 8 cores and 193 CPU-minutes, and the extracted amplifier, the model and the flow
        would take it over the budget of a 2-core machine.
      - serious
-     - At most 150 CPU-minutes with the drawn amplifier and 180 with the model and flow; the start-up figure
-       comes from the stage run.
+     - The start-up figure comes from the stage run, the stage ramp has 24 samples from the first conversion,
+       and the whole-stage decks use KLU; the aim is 150 CPU-minutes with the drawn amplifier and 180 with the
+       model and flow.
      - The CPU time of each configuration printed in the CI log.
    * - R23
      - The reset switches opened with ph1, but the top plates track the input for one more period, so a
