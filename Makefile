@@ -78,8 +78,13 @@ signoff: all
 
 # CROSSED CORNERS, NOT IN CI
 # The block benches at supply, temperature and process crossings beyond the signed-off corners.
+CROSSED := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs,sf_hot_lv,fs_cold_lv
+# The switch, bootstrap and driver benches have no row, so they are printed by signoff sim; the target fails if
+# either command does.
 crossed: all pydeps
-	signoff run -j 4 signoff/crossed/hormac_crossed.toml
+	signoff run -j 4 signoff/crossed/hormac_crossed.toml; rows=$$?; \
+	signoff sim -j 4 --out build/signoff/crossed-switches signoff/crossed/hormac_crossed.toml switch bootstrap driver \
+	  --corner $(CROSSED) && exit $$rows
 
 # AMPLIFIER OVER MISMATCH: loop and ota_ac over the ten fixed seeds at tt, too long for CI
 # A sample that fails its operating-point check stops signoff sim, so the summary reads every sample and fails

@@ -610,6 +610,26 @@ Extraction left the DC gain and the headroom unchanged, since it adds capacitanc
 loop phase margin and up to 4 dB of gain margin (ss_cold), more than halved rhp_zero_ratio at tt and the slow
 corners, raised ss_hot settling from 0.2085 to 0.2278 mV, and moved noise by under 1 uV.
 
+Crossed corners
+---------------
+
+The block benches were run once, outside CI, at six crossings that the specification's supply, temperature and
+process ranges allow beyond the five signed-off corners, with the extracted amplifier: ``make crossed``
+(``signoff/crossed/hormac_crossed.toml``, the locked limits of the block rows, and ``signoff sim`` of the switch,
+bootstrap and driver benches). ss_cold_hv is ss at 1.32 V and -40 C with slow passives, ff_hot_lv ff at 1.08 V and
+125 C with fast passives, ss_hot_bcs and ff_cold_wcs cross the passives against the transistors, and sf_hot_lv
+(1.08 V, 125 C) and fs_cold_lv (1.08 V, -40 C) skew NMOS against PMOS.
+
+- Every block works at every crossing, and dc_gain (85.8 dB worst, ff_hot_lv), the loop margins (82.2 degrees and
+  15.9 dB), the CM loops (63.9 degrees and 14.2 dB), settling (0.055 mV) and noise (196.7 uV at ss_hot_bcs and
+  125 C) hold.
+- rhp_zero_ratio misses at ss_hot_bcs with 7.30, lower than the 8.09 of ss_hot, because faster passives shrink
+  Cm1 and raise the unity-gain frequency while the slow output device keeps gm3 low. It is the same open row.
+- The bootstrap bench's boosted_peak_v reaches 1.468 V at ss_cold_hv and 1.462 V at ff_cold_wcs, the same turn-on
+  dip as at ff_cold; the flip-around switch stays under 1 kohm (966.8 ohm at ss_hot_bcs).
+- The threshold bench runs without mismatch here, so its error (1.875 mV worst) is the ladder's and the search
+  step's; its [[bench]] says so with as_printed.
+
 Noise attempts
 --------------
 

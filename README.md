@@ -59,19 +59,24 @@ over the mismatch samples. The planted fault that crosses the feed-forward drain
 ## Getting started
 
 The project needs the tools of this machine's image: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`
-(`/opt/pdk`), xschem, Icarus Verilog, GNU Make, Python 3 with numpy, scipy, matplotlib, spicelib and pytest,
-and the sign-off command `signoff`. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off;
+(`/opt/pdk`), xschem, KLayout, Magic, Netgen, Icarus Verilog, GNU Make, Python 3, and the sign-off command
+`signoff`, which the project needs for its sign-off and for the extraction of the drawn amplifier. `make check` and
+`make stage` install the Python packages that the code imports (numpy, scipy, matplotlib and pytest). Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 Two commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make stage` | builds the netlists and the control logic, runs the whole stage converting its ramp at tt, prints its figures and writes `doc/stage_ramp.png` |
+| `make stage` | builds the netlists, the control logic and the extracted amplifier, runs the whole stage converting its ramp at tt, prints its figures and writes `doc/stage_ramp.png` |
 | `make check` | builds everything and runs the pytest suite of the measurement code |
 
+Longer runs, not in CI, are make targets: `make mismatch-loop` (loop and ota_ac over the ten fixed seeds at tt) and
+`make crossed` (the block benches at the crossed corners of `signoff/crossed/hormac_crossed.toml`).
+
 `bash .ci/run` is what CI runs: it installs the Python packages, builds from source, calls `make check`, then runs
-`signoff run` on every configuration in `signoff/` and prints the time each one took and the open items.
+`signoff run` on every configuration in `signoff/` (`hormac.toml` for the whole stage, `hormac_ota.toml` for the
+drawn amplifier's DRC, LVS and gain) and prints the wall and CPU time of each one and the open items.
 
 ## Layout of the tree
 
@@ -80,27 +85,33 @@ Two commands do the work on a fresh machine:
 | `cells/` | xschem leaf cells, one block a file, with symbols written by `tools/make_symbol.py` |
 | `spice/` | hand-written SPICE levels: `hormac_mdac`, `hormac_subadc`, `hormac` |
 | `rtl/` | `hormac_ctrl.sv` and its co-simulation wrapper for ngspice's d_cosim |
+| `layout/` | `hormac_ota.py`, the KLayout script that draws the amplifier from the kit's PCells, and its snapshot script |
 | `benches/` | ngspice decks, one per bench, with the whole-stage rig in `benches/include/` |
 | `hormac/` | measurement code (Python) and the benches' post steps in `hormac/post/` |
 | `tests/` | pytest tests, their input files in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the limits copied from the specification, and the open items |
 | `doc/` | design review, design notes and datasheet plots |
 
-`make` writes the simulation netlists of every leaf into `build/sim/` and the LVS netlists, without the wire-load
-capacitors, into `build/lvs/`.
+`make` writes the simulation netlists of every leaf into `build/sim/`, the LVS netlists, without the wire-load
+capacitors, into `build/lvs/`, the amplifier's layout into `build/gds/`, and its extracted netlist, with the gate
+fingers of each device merged under the schematic's name (`hormac/pexmerge.py`), into `build/pex/`.
 
 ## Control timing
 
 The control block counts 16 periods of the 32 MHz clock per conversion. Every output is registered, so all of
 them change on one clock edge and ph1 and ph2 never overlap.
 
-| Periods | ph2 | ph1 | ph1e | strobe | Action |
-|---|---|---|---|---|---|
-| 0 to 6 | 1 | 0 | 0 | 0 | amplification, 218.75 ns |
-| 7 | 0 | 0 | 0 | 0 | gap |
-| 8 to 13 | 0 | 1 | 1 | 0 | sampling, OTA in reset |
-| 14 | 0 | 1 | 0 | 1 | sampling instant, comparators decide |
-| 15 | 0 | 0 | 0 | 0 | gap, decisions registered |
+| Periods | ph2 | ph1 | ph1e | strobe | rsta | Action |
+|---|---|---|---|---|---|---|
+| 0 to 6 | 1 | 0 | 0 | 0 | 0 | amplification, 218.75 ns |
+| 7 | 0 | 0 | 0 | 0 | 0 | gap |
+| 8 to 13 | 0 | 1 | 1 | 0 | 1 | sampling, OTA in reset |
+| 14 | 0 | 1 | 0 | 1 | 1 | sampling instant, comparators decide |
+| 15 | 0 | 0 | 0 | 0 | 1 | gap, decisions registered, OTA still in reset |
+
+The amplifier reset rsta lasts to the ph2 edge because the top plates track the input for one more period after
+ph1e opens. While rst_n is low, and until the first ph2 edge after it, preset ties the outputs to vcm and the SC
+CMFB's control node to cmref, so the first conversion starts with its common mode set.
 
 The DAC select lines are ph2 gated by the registered decisions A (above -Vref/4) and B (above +Vref/4), and
 `code` is A + B, that is D + 1.
@@ -108,4 +119,6 @@ The DAC select lines are ph2 gated by the registered decisions A (above -Vref/4)
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan before design, and the test or run that covers each.
-- `doc/design_notes.rst`: the design failures met, with cause and fix, and the recorded noise attempts.
+- `doc/design_notes.rst`: the design failures met, with cause and fix, the recorded noise attempts, the layout and
+  what extraction moved.
+- `doc/hormac_ota_layout.png`: the drawn amplifier.
