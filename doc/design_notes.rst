@@ -528,7 +528,7 @@ Extracted amplifier in the whole stage
 
 Every bench of ``signoff/hormac.toml`` simulates hormac_ota as extracted from its layout, with the schematic
 capacitor array around it. The figures below come from one run of ``signoff run -j 6 signoff/hormac.toml``, made
-before the loop-window and preset changes described below, which move none of them.
+before the loop-window change described below, which moves none of them.
 
 - **Extracted amplifier 2.7 times slower.** Magic extracts every gate finger as a device, so the amplifier grew
   from 84 PSP instances to 322, and the settling bench at tt took 319 CPU-seconds against 118 on the schematic.
@@ -546,11 +546,15 @@ before the loop-window and preset changes described below, which move none of th
   above +45, so the window is now -180 to +45 degrees. The faulted loop then gives 55.8 degrees and 1.95 dB at
   ff_cold and 35.7 degrees at ff_hot. Starting the sweep at 100 Hz was tried first and failed at every corner,
   because the DC paths of the bench close the loop with the opposite sign there.
-- **Start-up at ss_cold with the extracted amplifier.** cm_settle_periods was 10.001 at ss_cold, against 9.001 on
-  the schematic. The preset transmission gates (0.5 um / 0.13 um) pass 0.6 V poorly at 1.08 V and -40 C, and the
-  supply is complete only 10 ns before rst_n rises, so the sense capacitors start undercharged. The preset now
-  lasts from reset through the first sampling phase, while the amplifier is held in reset anyway, and is released
-  at the first ph2 edge with rsta.
+- **Start-up at ss_cold with the extracted amplifier.** cm_settle_periods is 10.001 at ss_cold, against 9.001 on
+  the schematic and the row's 10. The preset transmission gates (0.5 um / 0.13 um) pass 0.6 V poorly at 1.08 V and
+  -40 C, and the supply is complete only 10 ns before rst_n rises, so the sense capacitors start undercharged. We
+  held the preset from reset to the first ph2 edge, while the amplifier is in reset anyway: the stage bench gave
+  9.001 at ss_cold, 6.001 at tt and 4.001 at ff_cold and ss_hot (``signoff sim signoff/hormac.toml stage``,
+  extracted), but in the CI run of that tree the ff_hot whole-stage run stopped on 'timestep too small' at
+  7.25 us, at the comparators' decision edge of the thirteenth conversion, so no figure came from it. The change
+  was taken back, and the row stands in ``signoff/pending``. Wider preset gates, which move no edge of the logic,
+  are the next attempt.
 - **Right-half-plane zero of the drawn amplifier.** See the layout notes: rhp_zero_ratio is 8.09 at ss_hot and 8.37
   at ss_cold extracted, against 10, so the row stands in ``signoff/pending``.
 

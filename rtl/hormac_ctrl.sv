@@ -10,7 +10,7 @@ module hormac_ctrl (
     output logic       ph2,
     output logic       strobe,
     output logic       rsta,       // amplifier reset
-    output logic       preset,     // SC CMFB preset, from reset to the first ph2 edge
+    output logic       preset,     // SC CMFB preset, high while rst_n is low
     output logic       dpa,        // Cs+a to vrefp, Cs-a to vrefn
     output logic       dna,        // Cs+a to vrefn, Cs-a to vrefp
     output logic       dpb,
@@ -56,8 +56,6 @@ module hormac_ctrl (
   // REGISTERED PHASES
   // Every output is taken from the next count, so all of them change on one clock edge and ph1 and ph2 never overlap.
   // The amplifier reset runs from the first sampling period to the ph2 edge, and is held through rst_n as well.
-  // The SC CMFB preset lasts from reset through the first sampling phase, because its small switches need more
-  // than the end of the supply ramp to charge the sense capacitors at 1.08 V and -40 C.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ph1    <= 1'b0;
@@ -76,7 +74,7 @@ module hormac_ctrl (
       ph2    <= amplify;
       strobe <= next == STROBE_PERIOD;
       rsta   <= next >= SAMPLE_FIRST;
-      preset <= preset && !amplify;
+      preset <= 1'b0;
       dpa    <= amplify && above_lo;
       dna    <= amplify && !above_lo;
       dpb    <= amplify && above_hi;
