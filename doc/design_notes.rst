@@ -330,7 +330,8 @@ Whole stage and benches
   ss_cold is worse than in the first cut (7.001). There the preset gates are 0.5 um / 0.13 um and pass 0.6 V
   poorly at 1.08 V and -40 C, and the supply is full for only 30 ns before rst_n rises. The class-A output stage
   then holds the outputs 142 mV low when the preset ends. Keeping preset high through the first sampling phase
-  (the amplifier is in reset there anyway) and wider preset gates should remove it; that was not run.
+  was run later with the extracted amplifier (see the notes on the extracted amplifier); wider preset gates were
+  not run.
 - **Settling droop at ff_hot.** The residue after 875 ns was 20 uV smaller than after 218.75 ns (droop_uv 20.36 at
   ff_hot in the settling runs above). The leaking junctions on each summing node are the n+ to p-substrate
   junctions of hormac_sumswitch: the drain of XMN and both diffusions of its dummy XMD, reverse-biased by vcmi
