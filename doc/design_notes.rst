@@ -542,11 +542,12 @@ before the loop-window change described below, which moves none of them.
   and the probes work on both.
 - **Crossed feed-forward fault refused at ff_cold.** With the extracted amplifier the faulted loop starts at
   -135.4 degrees at 1 kHz, because the crossed drains put a second pole near the start of the sweep, and the
-  margin function refused it as a positive loop; signoff counts a refused run as no catch. A negative loop can
-  start anywhere between 0 and -180 degrees, and a sign error moves one that starts between 0 and -135 degrees
-  above +45, so the window is now -180 to +45 degrees. The faulted loop then gives 55.8 degrees and 1.95 dB at
-  ff_cold and 35.7 degrees at ff_hot. Starting the sweep at 100 Hz was tried first and failed at every corner,
-  because the DC paths of the bench close the loop with the opposite sign there.
+  margin function refused it as a positive loop; signoff counts a refused run as no catch. A start below -135
+  degrees is now taken only when the phase climbs back above -135 degrees within the first decade, as a negative
+  loop with a pole-zero pair near the lowest frequency does, while a turned sign keeps falling; starts between
+  -135 and +45 degrees are judged as before. The faulted loop then gives 55.8 degrees and 1.95 dB at ff_cold and
+  35.7 degrees at ff_hot, and the unfaulted loops read as before. Starting the sweep at 100 Hz was tried first and
+  failed at every corner, because the DC paths of the bench close the loop with the opposite sign there.
 - **Start-up at ss_cold with the extracted amplifier.** cm_settle_periods is 10.001 at ss_cold, against 9.001 on
   the schematic and the row's 10. The preset transmission gates (0.5 um / 0.13 um) pass 0.6 V poorly at 1.08 V and
   -40 C, and the supply is complete only 10 ns before rst_n rises, so the sense capacitors start undercharged. We

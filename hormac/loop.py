@@ -22,10 +22,13 @@ def margins(frequency, gain):
     phase = np.degrees(phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
     if magnitude_db[0] <= 0:
         raise ValueError("the loop gain is below 1 at the lowest frequency")
-    # A negative loop starts between 0 and -180 degrees, near -180 only with two poles close to the lowest
-    # frequency. A sign error in the ratios moves a loop that starts between 0 and -135 degrees to between +45 and
-    # +180, whose phase margin would otherwise come out near 270 degrees.
-    if not -180 < phase[0] < 45:
+    # Below its second pole a negative loop lies between 0 and -90 degrees. A start far outside that range is a
+    # positive loop (or a sign error in the ratios), whose phase margin would otherwise come out near 270 degrees.
+    # A start below -135 degrees is taken only when the phase climbs back above -135 within the first decade: that
+    # is a negative loop with a pole-zero pair near the lowest frequency, while a turned sign keeps falling.
+    first_decade = frequency <= 10 * frequency[0]
+    recovers = -180 < phase[0] <= -135 and np.max(phase[first_decade]) > -135
+    if not (-135 < phase[0] < 45 or recovers):
         raise ValueError(f"the loop gain starts at {phase[0]:.0f} degrees, so the loop is not negative at the "
                          "lowest frequency")
     down = np.flatnonzero((magnitude_db[:-1] > 0) & (magnitude_db[1:] <= 0))

@@ -43,6 +43,16 @@ def test_second_pole_near_the_sweep_start_is_accepted():
     assert pm == pytest.approx(51.8, abs=0.5)
 
 
+def test_start_below_minus_135_that_keeps_falling_is_refused():
+    # poles at 100 Hz and 300 Hz with no zero after them: -158 degrees at 1 kHz, falling towards -180, which is
+    # also what a turned sign makes of a loop that starts with phase lead
+    s = 1j * FREQUENCY
+    gain = 1e7 / ((1 + s / 100) * (1 + s / 300) * (1 + s / 1e8))
+    assert np.degrees(np.angle(gain[0])) < -135
+    with pytest.raises(ValueError):
+        loop.margins(FREQUENCY, gain)
+
+
 @pytest.mark.parametrize("dc_pole", [1e3, 1])
 def test_positive_loop_is_refused(dc_pole):
     # the same loops with their sign turned would read about 230 degrees of phase margin

@@ -48,9 +48,9 @@ rhp_zero at the slow corners and start-up at ss_cold, and the model, logic and f
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | logic bench and flow not built, pending |
 | hormac_ota: DRC, LVS, ota_dc_gain | clean, match, at least 80 dB | 105.39 dB | 86.57 dB (ff_hot) | extracted | met |
 
-Every figure comes from the CI run `bash .ci/run` on a clean clone of commit ef4239a, whose later commits change
-only documents, the ramp plot and the wording of one open item (`signoff run -j 8` of `signoff/hormac.toml` and `signoff/hormac_ota.toml`; reports in
-`build/signoff/*/report.json`); none is from the model. "Extracted" means the drawn amplifier's netlist from Magic with its fingers merged, and the sub-ADC row
+Every figure comes from the CI run `bash .ci/run` on a clean clone of this tree (`signoff run -j 8` of
+`signoff/hormac.toml` and `signoff/hormac_ota.toml`; reports in `build/signoff/*/report.json`); none is from the
+model. "Extracted" means the drawn amplifier's netlist from Magic with its fingers merged, and the sub-ADC row
 involves no amplifier. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis:
 at tt the sampled noise across the capacitors (106.0 uV) and the hold-phase noise across the next stage's
 capacitors, input-referred (151.9 uV), with the next stage's own switches (54.4 uV) printed apart. The offset
