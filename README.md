@@ -57,7 +57,7 @@ capacitors, input-referred (151.9 uV), with the next stage's own switches (54.4 
 fitted over the ramp is under 0.14 mV at every corner and between -3.5 mV and +9.0 mV over the mismatch samples,
 whose power spreads from 260.5 to 347.6 uW. The drawn amplifier is 46804 um2. The planted faults are caught in the
 same run: crossed feed-forward drains fail loop_phase_margin (35.7 deg at ff_hot), and a dropped via fails lvs of
-hormac_ota. CI took 1375 s on 8 cores and 146.4 CPU-minutes.
+hormac_ota. CI took 1424 s on 8 cores and 148.6 CPU-minutes.
 
 What extraction moved, against the schematic (`doc/design_notes.rst`): DC gain and headroom not at all, loop phase
 margin by 1 to 2 deg, gain margin by up to 4 dB, rhp_zero_ratio from 24.74 to 11.69 at tt and from 11.33 to 8.09 at
