@@ -47,19 +47,19 @@ xload_ph2_n2 lev60 ph2 lev60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xload_ph2_p2 lev60 ph2_b lev60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xload_ph2_n3 lev60 ph2 lev60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xload_ph2_p3 lev60 ph2_b lev60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-* rsta and preset: three switches each in the amplifier
+* rsta: three switches in the amplifier; preset: three 16 um switches
 xload_rsta_n0 lev60 rsta lev60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xload_rsta_p0 lev60 rsta_b lev60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xload_rsta_n1 lev60 rsta lev60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xload_rsta_p1 lev60 rsta_b lev60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xload_rsta_n2 lev60 rsta lev60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xload_rsta_p2 lev60 rsta_b lev60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xload_preset_n0 lev60 preset lev60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xload_preset_p0 lev60 preset_b lev60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xload_preset_n1 lev60 preset lev60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xload_preset_p1 lev60 preset_b lev60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xload_preset_n2 lev60 preset lev60 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xload_preset_p2 lev60 preset_b lev60 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xload_preset_n0 lev60 preset lev60 0 sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+xload_preset_p0 lev60 preset_b lev60 vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+xload_preset_n1 lev60 preset lev60 0 sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+xload_preset_p1 lev60 preset_b lev60 vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+xload_preset_n2 lev60 preset lev60 0 sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+xload_preset_p2 lev60 preset_b lev60 vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
 * dpa: one DAC switch to vrefp and one to vrefn; dna, dpb and dnb are the same
 xload_dacp lev85 lev85 dpa vdd 0 hormac_switch
 xload_dacn lev35 lev35 dpa vdd 0 hormac_switch

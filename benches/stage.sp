@@ -6,7 +6,7 @@ HORMAC whole stage: power-up, then a slow differential ramp of 24 samples over t
 
 * TIMING
 * The supply ramps over 1 us and rst_n rises just after it, so the first sampling instant is at 1.21875 us and
-* conversion k samples at 1.21875 us + k * 500 ns. The SC CMFB is preset while rst_n is low, so the ramp starts
+* conversion k samples at 1.21875 us + k * 500 ns. The SC CMFB is preset until the first ph2 edge, so the ramp starts
 * with the first conversion. The run reaches period 26, past the start-up reference periods 16 to 20.
 .param tsample0=1.21875u tconv=500n warmup=0 samples=24
 .param tfirst={tsample0 + warmup * tconv} tlast={tsample0 + (warmup + samples - 1) * tconv}

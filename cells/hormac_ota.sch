@@ -608,35 +608,35 @@ T {two fold-cascode fingers, hold the replica drains near the fold node and off 
 C {capa.sym} 1800 3520 0 0 {name=CW49 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1800 3490 0 0 {name=l385 sig_type=std_logic lab=cm2r}
 C {lab_pin.sym} 1800 3550 0 0 {name=l386 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3740 0 0 {name=SRPON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3740 0 0 {name=SRPON l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3710 0 0 {name=lSRPONd sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 3740 0 0 {name=lSRPONg sig_type=std_logic lab=preset}
 C {lab_pin.sym} 20 3770 0 0 {name=lSRPONs sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 3740 0 0 {name=lSRPONb sig_type=std_logic lab=vss}
-T {preset while rst_n is low} 40 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3740 0 0 {name=SRPOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {preset from reset to the first ph2 edge; 16 um so that it sets 0.6 V against stage 3 at 1.08 V and -40 C} 40 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3740 0 0 {name=SRPOP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3710 0 0 {name=lSRPOPd sig_type=std_logic lab=outp}
 C {lab_pin.sym} 280 3740 0 0 {name=lSRPOPg sig_type=std_logic lab=preset_b}
 C {lab_pin.sym} 320 3770 0 0 {name=lSRPOPs sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 320 3740 0 0 {name=lSRPOPb sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3740 0 0 {name=SRNON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3740 0 0 {name=SRNON l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3710 0 0 {name=lSRNONd sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 3740 0 0 {name=lSRNONg sig_type=std_logic lab=preset}
 C {lab_pin.sym} 620 3770 0 0 {name=lSRNONs sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 620 3740 0 0 {name=lSRNONb sig_type=std_logic lab=vss}
-T {preset while rst_n is low} 640 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3740 0 0 {name=SRNOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {preset from reset to the first ph2 edge; 16 um so that it sets 0.6 V against stage 3 at 1.08 V and -40 C} 640 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3740 0 0 {name=SRNOP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3710 0 0 {name=lSRNOPd sig_type=std_logic lab=outn}
 C {lab_pin.sym} 880 3740 0 0 {name=lSRNOPg sig_type=std_logic lab=preset_b}
 C {lab_pin.sym} 920 3770 0 0 {name=lSRNOPs sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 3740 0 0 {name=lSRNOPb sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3740 0 0 {name=SRCN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3740 0 0 {name=SRCN l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3710 0 0 {name=lSRCNd sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1180 3740 0 0 {name=lSRCNg sig_type=std_logic lab=preset}
 C {lab_pin.sym} 1220 3770 0 0 {name=lSRCNs sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 1220 3740 0 0 {name=lSRCNb sig_type=std_logic lab=vss}
-T {preset while rst_n is low} 1240 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3740 0 0 {name=SRCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {preset from reset to the first ph2 edge; 16 um, as the output switches} 1240 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3740 0 0 {name=SRCP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 3710 0 0 {name=lSRCPd sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1480 3740 0 0 {name=lSRCPg sig_type=std_logic lab=preset_b}
 C {lab_pin.sym} 1520 3770 0 0 {name=lSRCPs sig_type=std_logic lab=cmref}

@@ -401,7 +401,8 @@ image of the left:
   outputs mirrored in the switch rows, with the cmc preset switches on the axis.
 
 Each pin drops on Metal2 to a Metal3 track in the channel above or below its row, and a net in several channels climbs
-on a Metal2 riser beside the rows. The two nets of a differential pair have mirrored tracks and risers. The script
+on a Metal2 riser beside the rows. The two nets of a differential pair have mirrored tracks and risers, tracks of two
+different pairs have an empty track between them, and cmc and v1ref rise on both sides. The script
 stops on an assertion if two nets come within 0.1 um on Metal1 to Metal3, which DRC alone would not report as a short.
 The extracted netlist holds six dummy fingers with gate, source and drain on one net, and signoff's lvs drops
 them as shorted dummies. ``make pex`` merges the extracted fingers into the schematic's devices under their names
@@ -409,7 +410,9 @@ them as shorted dummies. ``make pex`` merges the extracted fingers into the sche
 ``layout/snapshot.py`` writes ``doc/hormac_ota_layout.png`` from the GDS.
 
 ``signoff run -j 2 signoff/hormac_ota.toml`` passes drc, lvs, pex, the ota_dc_gain row and the dropped-via fault
-(which lvs catches), with an area of 46804 um2 and 1469 fF of wiring.
+(which lvs catches), with an area of 46804 um2 and 1469 fF of wiring. With the 16 um preset switches and the
+mirrored cmc and v1ref risers (see the start-up notes) it passes again in ``signoff run signoff/hormac_ota.toml``,
+with 47654 um2.
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +513,9 @@ The extracted columns come from that run, the schematic columns from ``signoff s
 - **Unequal cmc coupling to the outputs.** After the preset switches were added, the extracted netlist coupled cmc
   8.1 fF to outp and 2.9 fF to outn, mostly along the single cmc riser, which runs on the left side near the outp
   riser. A second cmc riser on the right brought the two to 8.1 and 6.9 fF, but added 37 fF of wiring, most of it
-  on cmc, and left crn 5.4 fF above crp, so the single riser stays.
+  on cmc, and left crn 5.4 fF above crp, so the single riser stayed. The output CM steps found later in the
+  whole-stage run (see the start-up notes of the extracted stage) showed the cost of that asymmetry, and cmc now
+  rises on both sides.
 - **rhp_zero_ratio of the drawn amplifier.** The resized layout gives rhp_zero_ratio 11.69 at tt, 8.37 at ss_cold and
   8.09 at ss_hot, against 24.74, 10.52 and 11.32 for the schematic. The phase at 10 MHz is 1.2 deg below the
   schematic's at tt (-83.1 against -81.9 deg) and 0.8 to 2.3 deg below at the other corners, as in the first layout.
@@ -548,17 +553,139 @@ before the loop-window change described below, which moves none of them.
   -135 and +45 degrees are judged as before. The faulted loop then gives 55.8 degrees and 1.95 dB at ff_cold and
   35.7 degrees at ff_hot, and the unfaulted loops read as before. Starting the sweep at 100 Hz was tried first and
   failed at every corner, because the DC paths of the bench close the loop with the opposite sign there.
-- **Start-up at ss_cold with the extracted amplifier.** cm_settle_periods is 10.001 at ss_cold, against 9.001 on
+- **Start-up at ss_cold with the extracted amplifier.** cm_settle_periods was 10.001 at ss_cold, against 9.001 on
   the schematic and the row's 10. The preset transmission gates (0.5 um / 0.13 um) pass 0.6 V poorly at 1.08 V and
   -40 C, and the supply is complete only 10 ns before rst_n rises, so the sense capacitors start undercharged. We
   held the preset from reset to the first ph2 edge, while the amplifier is in reset anyway: the stage bench gave
   9.001 at ss_cold, 6.001 at tt and 4.001 at ff_cold and ss_hot (``signoff sim signoff/hormac.toml stage``,
   extracted), but in the CI run of that tree the ff_hot whole-stage run stopped on 'timestep too small' at
   7.25 us, at the comparators' decision edge of the thirteenth conversion, so no figure came from it. The change
-  was taken back, and the row stands in ``signoff/pending``. Wider preset gates, which move no edge of the logic,
-  are the next attempt.
-- **Right-half-plane zero of the drawn amplifier.** See the layout notes: rhp_zero_ratio is 8.09 at ss_hot and 8.37
-  at ss_cold extracted, against 10, so the row stands in ``signoff/pending``.
+  was taken back.
+- **Wider preset switches.** A probe of the ss_cold run (the deck that ``signoff sim signoff/hormac.toml stage
+  --corner ss_cold`` writes, run by ngspice in a folder of its own) showed that cmc reached cmref within 1 mV, but the
+  outputs only reached 314 mV of the 600 mV of vcm while the preset was on, because stage 3 pulls against the
+  switches: the sense capacitors took 92 mV too little. The six preset devices were widened in that deck's extracted
+  netlist (same layout) and the stage deck run at ss_cold; the periods were read with the start-up function at the
+  ph2 edges themselves, which gives 0.001 period more than the stage post:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Preset devices
+       - cm_first_mv
+       - cm_settle_periods
+     * - 0.5 um, one finger
+       - 437.2
+       - 10.001
+     * - 2 um, two fingers
+       - 528.4
+       - 9.002
+     * - 4 um, four fingers
+       - 555.2
+       - 9.002
+     * - 8 um, four fingers
+       - 582.0
+       - 8.002
+     * - 16 um, eight fingers
+       - 599.5
+       - 3.002
+
+  None of the widths moved ss_hot settling (error_mv 0.2278, 0.2270 and 0.2262 mV with 0.5, 8 and 16 um, settling
+  deck at ss_hot run the same way). The schematic and the layout table took 16 um in eight fingers, and the
+  driver bench carries the new fan-out.
+- **Output CM steps after a decision change.** With the 16 um switches drawn, ``signoff sim signoff/hormac.toml stage
+  --corner ss_cold`` gave 9.001, and the stage deck gave 19.001 at tt, ss_hot, ff_cold and ff_hot. The first
+  conversions were right, but the output CM at the end of ph2 stepped up by 7 to 8 mV in the conversion after each
+  decision change (periods 12 and 18), where the residue turns from +0.2 to -0.2 V, and decayed over four
+  conversions. These steps fall in the reference periods 16 to 20 and put period 18 outside the 5 mV window. The same
+  deck with 0.5 um switches restored in the netlist had the same steps at ss_hot (19.001 there; the CI run had
+  read 9.001, within 0.1 mV of the window's edge). The extracted netlist showed why: cmc, the SC CMFB's
+  high-impedance node, had its only riser beside the P-side risers and took 13.5 fF from outp against 2.9 fF from
+  outn (7.5 against 0.1 fF from crp and crn, 3.2 against 0.03 fF from v1p and v1n), so each differential step
+  moved the charge on cmc. The layout script now gives cmc and v1ref mirrored risers on both sides: cmc takes 13.5
+  and 12.9 fF from outp and outn, and 7.5 and 12.7 fF from crp and crn through its track neighbours. The steps fell
+  to -2 mV, and the stage deck (its post) gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - cm_first_mv
+       - cm_settle_periods
+     * - tt
+       - 614.0
+       - 6.001
+     * - ss_cold
+       - 596.8
+       - 3.001
+     * - ss_hot
+       - 600.2
+       - 3.001
+     * - ff_hot
+       - 619.3
+       - 6.001
+     * - ff_cold
+       - 609.4
+       - 5.001
+
+  At tt, ff_cold and ff_hot the first conversion is 12 to 18 mV high, and the SC CMFB takes off 40 to 45 % of the
+  error each conversion. The preset copies vcm - cmref while the bias still settles from the supply ramp: in the ss_cold probe
+  cmref stood 6.6 mV above its final value when the preset ended; tt and ff_hot were not probed. The CI figures are
+  in the README.
+- **Preset to the first ph2 edge, again.** The empty tracks between pairs (see the right-half-plane zero below)
+  took ss_cold back to 9.001 in the stage deck, with cm_first_mv 457.3. A probe of the first 1.6 us showed why: while
+  the supply ramped, stage 1's outputs fell to 0.12 V and V2 rose to the supply, so stage 3 held the outputs at
+  0.31 V against the preset switches, and the amplifier left that state only at 1.2 us, after the preset had ended
+  at 1.035 us. The same probe of the layout before the empty tracks showed the same state at 0.8 us, left by
+  0.9 us, so its 3.001 at ss_cold rested on a race of 100 ns. hormac_ctrl now holds the preset from reset to the
+  first ph2 edge, while the amplifier is in reset anyway. The stage deck then ran at every corner without a stop:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - cm_first_mv
+       - cm_settle_periods
+       - wrong_samples
+     * - tt
+       - 600.4
+       - 3.001
+       - 0
+     * - ss_cold
+       - 562.8
+       - 7.001
+       - 0
+     * - ss_hot
+       - 602.7
+       - 3.001
+       - 0
+     * - ff_cold
+       - 595.0
+       - 3.001
+       - 0
+     * - ff_hot
+       - 603.7
+       - 3.001
+       - 0
+
+  The earlier stop on 'timestep too small' at ff_hot came from the tree with 0.5 um preset switches; this tree runs
+  through, and ``signoff sim -j 3 signoff/hormac.toml stage_mismatch --corner tt --samples 10`` gave no wrong
+  sample, with power from 267.4 to 341.4 uW.
+- **Track order for cmc (tried, not kept).** Putting the pairs' tracks outside and the other nets in the middle of
+  each channel (P1 ... others ... N1), with cmc and v1ref in the middle of the others, took the cmc asymmetry to
+  0.3 against 3.0 fF and the CM steps under 1 mV, with start-up 4.002 at tt and ss_hot. But it moved outp next to
+  other nets' tracks and lowered rhp_zero_ratio at tt from 11.72 to 9.42 (``signoff sim signoff/hormac.toml ota_ac
+  --corner tt``), below the row's 10, so the channel order stayed as it was.
+- **Right-half-plane zero of the drawn amplifier.** See the layout notes: rhp_zero_ratio was 8.09 at ss_hot and 8.37
+  at ss_cold extracted, against 10. With the 16 um preset switches and the mirrored cmc risers it was 7.95 at ss_hot,
+  8.38 at ss_cold and 11.72 at tt. In the extracted netlist outp lay beside v2p with 8.6 fF and beside v1p with
+  7.3 fF, mostly where their tracks are neighbours in a channel; removing the two outp-v2p capacitors from the
+  netlist raised ss_hot to 9.02, removing the outp-v1p ones lowered it to 7.78. The layout script now leaves an empty
+  track between the tracks of two different pairs. outp-v2p fell to 4.3 fF and outp-v1p to 2.8 fF, the height grew
+  from 272 to 301 um, and rhp_zero_ratio became 9.54 at ss_hot, 10.21 at ss_cold, 16.62 at tt, 16.69 at ff_cold and
+  20.54 at ff_hot (``signoff sim signoff/hormac.toml ota_ac --corner C``). Two more steps were tried and not kept:
+  risers of two different pairs two pitches apart (outp-v2p unchanged at 4.3 fF, 6 um wider), and three empty
+  tracks between the output and V2 tracks (2.9 fF, 9.71 at ss_hot). The row stays in ``signoff/pending`` for ss_hot.
 
 .. list-table:: Extracted amplifier, ``signoff run -j 6 signoff/hormac.toml`` (noise is a .noise estimate at 125 C)
    :header-rows: 1

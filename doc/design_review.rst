@@ -142,9 +142,11 @@ marked as estimates.
      - At ff_cold the output CM was 899 mV at the first amplification end and halved its error each conversion,
        so it settled within 5 mV only after 10.001 periods.
      - serious
-     - Preset switches set the SC CMFB's charge (outputs to vcm, its control node to cmref) while rst_n is low;
-       the figure now comes from the whole-stage run, which starts from the same supply ramp. ss_cold still
-       needs 10.001 periods with the extracted amplifier, so the row stands in ``signoff/pending``.
+     - Preset switches set the SC CMFB's charge (outputs to vcm, its control node to cmref) from reset to the
+       first ph2 edge, while the amplifier is in reset; the figure now comes from the whole-stage run, which
+       starts from the same supply ramp. The preset devices are 16 um wide, so that the outputs reach vcm
+       against stage 3 at 1.08 V and -40 C, and cmc rises on mirrored risers, so that a residue's sign no
+       longer steps the output CM; the CI figures are in the README.
      - Row ``startup`` (stage.cm_settle_periods).
    * - R18
      - An order-12 fit put five poles and four zeros near one dominant pole, and the right-half-plane zero ratio

@@ -74,12 +74,12 @@ DEVICES = {
     "STN2N": ("nmos", "crnb", "ph2", "cmc", "vss", 0.5, 0.13, 1, 1),
     "STN2P": ("pmos", "crnb", "ph2_b", "cmc", "vdd", 0.5, 0.13, 1, 1),
     # preset switches
-    "SRPON": ("nmos", "outp", "preset", "vcm", "vss", 0.5, 0.13, 1, 1),
-    "SRPOP": ("pmos", "vcm", "preset_b", "outp", "vdd", 0.5, 0.13, 1, 1),
-    "SRNON": ("nmos", "outn", "preset", "vcm", "vss", 0.5, 0.13, 1, 1),
-    "SRNOP": ("pmos", "vcm", "preset_b", "outn", "vdd", 0.5, 0.13, 1, 1),
-    "SRCN": ("nmos", "cmc", "preset", "cmref", "vss", 0.5, 0.13, 1, 1),
-    "SRCP": ("pmos", "cmref", "preset_b", "cmc", "vdd", 0.5, 0.13, 1, 1),
+    "SRPON": ("nmos", "outp", "preset", "vcm", "vss", 16, 0.13, 8, 1),
+    "SRPOP": ("pmos", "vcm", "preset_b", "outp", "vdd", 16, 0.13, 8, 1),
+    "SRNON": ("nmos", "outn", "preset", "vcm", "vss", 16, 0.13, 8, 1),
+    "SRNOP": ("pmos", "vcm", "preset_b", "outn", "vdd", 16, 0.13, 8, 1),
+    "SRCN": ("nmos", "cmc", "preset", "cmref", "vss", 16, 0.13, 8, 1),
+    "SRCP": ("pmos", "cmref", "preset_b", "cmc", "vdd", 16, 0.13, 8, 1),
     # reset switches
     "SON": ("nmos", "outp", "rsta", "outn", "vss", 0.5, 0.13, 1, 1),
     "SOP": ("pmos", "outp", "rsta_b", "outn", "vdd", 0.5, 0.13, 1, 1),
@@ -426,6 +426,13 @@ for index in range(len(ROWS)):
     below, above = nets[index][0], nets[index + 1][1] if index + 1 < len(ROWS) else set()
     channels.append([(net, "up") for net in nested(below)] + [(net, "down") for net in nested(above)])
 
+def apart(one, other):
+    """Tracks of two different pairs keep an empty track between them: outp beside v2p was 8.6 fF of the coupling
+    from V2 to the output, which sets the right-half-plane zero."""
+    pair_of = {net: min(net, partner_net[net]) for net in (one, other) if net in partner_net}
+    return len(pair_of) == 2 and pair_of[one] != pair_of[other]
+
+
 heights = [max(unit.height for unit, _ in units) for units in rows]
 row_y, track_y, y = [], {}, 0.0
 for index, row in enumerate(ROWS):
@@ -433,9 +440,13 @@ for index, row in enumerate(ROWS):
         y += ROW_MARGIN + (RING if row.get("ring") == "bottom" else 0)
     row_y.append(y)
     y += heights[index] + (RING if row.get("ring") == "top" else 0) + CHANNEL_MARGIN
+    slots = 0
     for order, (net, half) in enumerate(channels[index]):
-        track_y[(index, net, half)] = y + TRACK_PITCH * (order + 0.5)
-    y += len(channels[index]) * TRACK_PITCH + CHANNEL_MARGIN
+        if order and apart(channels[index][order - 1][0], net):
+            slots += 1
+        track_y[(index, net, half)] = y + TRACK_PITCH * (slots + 0.5)
+        slots += 1
+    y += slots * TRACK_PITCH + CHANNEL_MARGIN
 
 pins, extents = [], []
 for index, units in enumerate(rows):
@@ -473,7 +484,11 @@ for key in track_y:
 
 # RISERS
 # A riser runs beside the rows that it passes, as close as the risers already drawn allow, short ones first and the
-# supplies last. The two nets of a differential pair rise at mirrored places, the P side on the left.
+# supplies last. The two nets of a differential pair rise at mirrored places, the P side on the left. A high-impedance
+# node that both halves share rises on both sides at mirrored places, so that its risers couple alike to the P and N
+# risers: with one riser beside the P side, cmc took 10.6 fF more from outp than from outn, which turned each
+# residue's sign into an output CM step of up to 8 mV. Its tracks still have one neighbour each (crp, crn).
+CENTRE_NETS = {"cmc", "v1ref"}
 tracks_of = {}
 for key in reach:
     tracks_of.setdefault(key[1], []).append(key)
@@ -504,6 +519,8 @@ for net in sorted(tracks_of, key=lambda name: (name in ("vdd", "vss"), len(track
     passed = extents[min(rows_passed):max(rows_passed) + 1]
     if net in NET_PAIRS:
         sides = [(net, -1), (NET_PAIRS[net], 1)]
+    elif net in CENTRE_NETS:
+        sides = [(net, -1), (net, 1)]
     else:
         sides = [(net, -1 if sum(x for key in tracks_of[net] for x in reach[key]) < 0 else 1)]
     distance = max(max(right for _, right in passed), -min(left for left, _ in passed)) + 4.0

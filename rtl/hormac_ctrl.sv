@@ -10,7 +10,7 @@ module hormac_ctrl (
     output logic       ph2,
     output logic       strobe,
     output logic       rsta,       // amplifier reset
-    output logic       preset,     // SC CMFB preset, high while rst_n is low
+    output logic       preset,     // SC CMFB preset, from reset to the first ph2 edge
     output logic       dpa,        // Cs+a to vrefp, Cs-a to vrefn
     output logic       dna,        // Cs+a to vrefn, Cs-a to vrefp
     output logic       dpb,
@@ -56,6 +56,8 @@ module hormac_ctrl (
   // REGISTERED PHASES
   // Every output is taken from the next count, so all of them change on one clock edge and ph1 and ph2 never overlap.
   // The amplifier reset runs from the first sampling period to the ph2 edge, and is held through rst_n as well.
+  // The SC CMFB preset lasts from reset to the first ph2 edge, while the amplifier is in reset anyway, so that the
+  // amplifier's bias and CM loops are up from the supply ramp before the sense capacitors keep their charge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ph1    <= 1'b0;
@@ -74,7 +76,7 @@ module hormac_ctrl (
       ph2    <= amplify;
       strobe <= next == STROBE_PERIOD;
       rsta   <= next >= SAMPLE_FIRST;
-      preset <= 1'b0;
+      preset <= preset && !amplify;
       dpa    <= amplify && above_lo;
       dna    <= amplify && !above_lo;
       dpb    <= amplify && above_hi;

@@ -32,7 +32,7 @@ xdacnbn tbn vrefn dpb vdd vss hormac_switch
 
 * AMPLIFIER
 * Cf of the positive side returns from voutp to xp, so xp is the inverting input. rsta holds the amplifier in reset
-* from the first sampling period to the ph2 edge, and preset sets the SC CMFB charge while rst_n is low.
+* from the first sampling period to the ph2 edge, and preset sets the SC CMFB charge from reset to the first ph2 edge.
 xota xn xp voutp voutn vcm cmc ph1 ph1_b ph2 ph2_b rsta rsta_b preset preset_b
 + pbias pcasc ncasc nsink ntail ffcasc v1ref cmref vdd vss hormac_ota
 .ends

@@ -121,8 +121,8 @@ them change on one clock edge and ph1 and ph2 never overlap.
 | 15 | 0 | 0 | 0 | 0 | 1 | gap, decisions registered, OTA still in reset |
 
 The amplifier reset rsta lasts to the ph2 edge because the top plates track the input for one more period after
-ph1e opens. While rst_n is low, preset ties the outputs to vcm and the SC CMFB's control node to cmref, so the
-first conversion starts near its common mode.
+ph1e opens. From reset to the first ph2 edge, preset ties the outputs to vcm and the SC CMFB's control node to
+cmref, so the first conversion starts near its common mode.
 
 The DAC select lines are ph2 gated by the registered decisions A (above -Vref/4) and B (above +Vref/4), and
 `code` is A + B, that is D + 1.
