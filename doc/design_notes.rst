@@ -629,9 +629,8 @@ before the loop-window change described below, which moves none of them.
        - 5.001
 
   At tt, ff_cold and ff_hot the first conversion is 12 to 18 mV high, and the SC CMFB takes off 40 to 45 % of the
-  error each conversion. The preset copies vcm - cmref while the bias still settles from the supply ramp: in the ss_cold probe
-  cmref stood 6.6 mV above its final value when the preset ended; tt and ff_hot were not probed. The CI figures are
-  in the README.
+  error each conversion. The preset copies vcm - cmref while the bias still settles from the supply ramp: in the
+  ss_cold probe cmref stood 6.6 mV above its final value when the preset ended; tt and ff_hot were not probed.
 - **Preset to the first ph2 edge, again.** The empty tracks between pairs (see the right-half-plane zero below)
   took ss_cold back to 9.001 in the stage deck, with cm_first_mv 457.3. A probe of the first 1.6 us showed why: while
   the supply ramped, stage 1's outputs fell to 0.12 V and V2 rose to the supply, so stage 3 held the outputs at
@@ -670,7 +669,12 @@ before the loop-window change described below, which moves none of them.
 
   The earlier stop on 'timestep too small' at ff_hot came from the tree with 0.5 um preset switches; this tree runs
   through, and ``signoff sim -j 3 signoff/hormac.toml stage_mismatch --corner tt --samples 10`` gave no wrong
-  sample, with power from 267.4 to 341.4 uW.
+  sample, with power from 267.4 to 341.4 uW. The CI run of this tree (``bash .ci/run`` on a clean clone) gave
+  start-up 3.001 at tt, ss_hot, ff_cold and ff_hot and 7.001 at ss_cold, so the row is met.
+- **CPU time of that CI run.** It took 781 s and 74.5 CPU-minutes, against 1424 s and 148.6 CPU-minutes for the CI
+  run before these changes. Its stage runs took 380 to 457 s a corner and its stage_mismatch runs about 169 s a
+  sample, by the times of their logs. The earlier run's times per bench were not kept, so what halved the total
+  was not traced; a machine of 2 cores would need about 37 minutes of wall time for the same CPU time.
 - **Track order for cmc (tried, not kept).** Putting the pairs' tracks outside and the other nets in the middle of
   each channel (P1 ... others ... N1), with cmc and v1ref in the middle of the others, took the cmc asymmetry to
   0.3 against 3.0 fF and the CM steps under 1 mV, with start-up 4.002 at tt and ss_hot. But it moved outp next to
@@ -760,6 +764,11 @@ bootstrap and driver benches). ss_cold_hv is ss at 1.32 V and -40 C with slow pa
   Cm1 and raise the unity-gain frequency while the slow output device keeps gm3 low. It is the same open row.
 - The bootstrap bench's boosted_peak_v reaches 1.468 V at ss_cold_hv and 1.462 V at ff_cold_wcs, the same turn-on
   dip as at ff_cold; the flip-around switch stays under 1 kohm (966.8 ohm at ss_hot_bcs).
+- ``make crossed`` was run again on the layout with 16 um preset switches, mirrored cmc risers and empty tracks
+  between pairs (4 minutes of wall time, about 14 CPU-minutes). dc_gain is 85.79 dB worst (ff_hot_lv), the loop
+  margins 82.36 degrees and 16.31 dB, the CM loops 62.74 degrees and 13.99 dB, settling 0.0621 mV and noise
+  195.8 uV (ss_hot_bcs, 125 C), all met. rhp_zero_ratio still misses at ss_hot_bcs, with 8.47, and boosted_peak_v
+  is unchanged (1.468 V at ss_cold_hv, 1.4624 V at ff_cold_wcs), since the bootstrap switch was not touched.
 - The threshold bench runs without mismatch here, so its error (1.875 mV worst) is the ladder's and the search
   step's; its [[bench]] says so with as_printed.
 

@@ -127,14 +127,14 @@ marked as estimates.
        sinks and flicker of stage 1 are each as large as the input pair's thermal share.
      - serious
      - Stage 1 and the feed-forward pair run at 1.25 times the current with Cm1 at 2.6 pF, judged together with
-       settling at ss_hot. The row is met (199.0 uV at ff extracted); the 190 uV aim is missed at ff and stands in
-       ``signoff/pending``.
+       settling at ss_hot. The row is met (198.5 uV at ff extracted, CI run); the 190 uV aim is missed at ff
+       and stands in ``signoff/pending``.
      - Row ``noise`` at every corner at 125 C, with the shares printed; row ``settling`` at ss_hot.
    * - R16
      - The smallest VDS - Vdsat of the gain devices was -70 mV at ss_hot and -67 mV at ff_hot (stage-2 pair) and
        42 mV at tt (feed-forward cascodes).
      - serious
-     - The margin is printed with the device's name. 50 mV at every corner is not met (-71.3 mV at ss_hot,
+     - The margin is printed with the device's name. 50 mV at every corner is not met (-71.4 mV at ss_hot,
        -64.3 mV at ff_hot): the feed-forward branch and the stage-2 pair need V2 on opposite sides of what the
        output device allows, so it stands in ``signoff/pending``.
      - ota_ac's ``headroom_mv`` and device name at every corner; row ``dc_gain``.

@@ -426,6 +426,7 @@ for index in range(len(ROWS)):
     below, above = nets[index][0], nets[index + 1][1] if index + 1 < len(ROWS) else set()
     channels.append([(net, "up") for net in nested(below)] + [(net, "down") for net in nested(above)])
 
+
 def apart(one, other):
     """Tracks of two different pairs keep an empty track between them: outp beside v2p was 8.6 fF of the coupling
     from V2 to the output, which sets the right-half-plane zero."""

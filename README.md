@@ -24,44 +24,47 @@ in a 218.75 ns window for the next stage.
 The amplifier is drawn (`layout/hormac_ota.py`, clean in DRC and LVS) and every row below simulates it as extracted
 from its layout, inside the schematic capacitor array and the rest of the stage, whose blocks are schematic netlists
 with junction areas and estimated wire loads. Corners are the specification's five (tt is 1.20 V and 27 C). The whole
-stage converts its ramp correctly at every corner and over mismatch. Two rows miss with the extracted amplifier,
-rhp_zero at the slow corners and start-up at ss_cold, and the model, logic and flow rows wait for their parts;
-`signoff/pending` lists each with its reason and best figure.
+stage converts its ramp correctly at every corner and over mismatch, and starts up within 7.001 periods at every
+corner. One row misses with the extracted amplifier, rhp_zero at ss_hot, and the model, logic and flow rows wait
+for their parts; `signoff/pending` lists each with its reason and best figure.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| dc_gain, open-loop DC gain | at least 80 dB (stretch 90 dB at tt) | 105.39 dB | 86.57 dB (ff_hot) | extracted | met, stretch met |
-| rhp_zero, lowest right-half-plane zero over unity-gain frequency | at least 10 | 11.69 | 8.09 (ss_hot) | extracted | not met, pending |
-| loop_phase_margin, hold phase | at least 50 deg | 94.45 deg | 81.63 deg (ff_hot) | extracted | met |
-| loop_gain_margin, hold phase | at least 8 dB | 17.84 dB | 15.44 dB (ss_cold) | extracted | met |
-| cm_phase_margin, worst of three CM loops | at least 50 deg | 65.02 deg | 57.62 deg (ff_cold) | extracted | met |
-| cm_gain_margin, worst of three CM loops | at least 8 dB | 14.29 dB | 13.37 dB (ff_cold) | extracted | met |
-| settling, against an 875 ns phase | at most 0.25 mV | 0.0050 mV | 0.2278 mV (ss_hot) | extracted | met |
-| noise, input-referred at 125 C, estimate from .noise | at most 200 uV | 185.3 uV | 199.0 uV (ff) | extracted | met |
+| dc_gain, open-loop DC gain | at least 80 dB (stretch 90 dB at tt) | 105.39 dB | 86.53 dB (ff_hot) | extracted | met, stretch met |
+| rhp_zero, lowest right-half-plane zero over unity-gain frequency | at least 10 | 16.62 | 9.54 (ss_hot) | extracted | not met, pending |
+| loop_phase_margin, hold phase | at least 50 deg | 94.61 deg | 81.88 deg (ff_hot) | extracted | met |
+| loop_gain_margin, hold phase | at least 8 dB | 18.34 dB | 15.84 dB (ss_cold) | extracted | met |
+| cm_phase_margin, worst of three CM loops | at least 50 deg | 63.87 deg | 56.35 deg (ff_cold) | extracted | met |
+| cm_gain_margin, worst of three CM loops | at least 8 dB | 14.14 dB | 13.20 dB (ff_cold) | extracted | met |
+| settling, against an 875 ns phase | at most 0.25 mV | 0.0062 mV | 0.2330 mV (ss_hot) | extracted | met |
+| noise, input-referred at 125 C, estimate from .noise | at most 200 uV | 184.6 uV | 198.5 uV (ff) | extracted | met |
 | threshold, 20 mismatch samples a corner | at most 60 mV | 15.6 mV | 16.9 mV (ss_cold, ff_cold) | schematic (sub-ADC) | met |
 | function_typical, wrong ramp samples | 0 | 0 of 24 | | extracted | met |
 | function_corners, wrong ramp samples | 0 | 0 of 24 | 0 of 24 at every corner | extracted | met |
 | function_mismatch, 10 mismatch samples | 0 | 0 in every sample | | extracted | met |
-| power, 2 MS/s, references and bias included | at most 360 uW (stretch 200 uW) | 304.12 uW | | extracted | met, stretch missed |
-| startup, output CM within 5 mV, periods from the ramp's start | at most 10 | 3.001 | 10.001 (ss_cold) | extracted | not met, pending |
+| power, 2 MS/s, references and bias included | at most 360 uW (stretch 200 uW) | 304.02 uW | | extracted | met, stretch missed |
+| startup, output CM within 5 mV, periods from the ramp's start | at most 10 | 3.001 | 7.001 (ss_cold) | extracted | met |
 | sndr, model_agreement | 58 dB, 0.5 mV | | | | model not built, pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | logic bench and flow not built, pending |
-| hormac_ota: DRC, LVS, ota_dc_gain | clean, match, at least 80 dB | 105.39 dB | 86.57 dB (ff_hot) | extracted | met |
+| hormac_ota: DRC, LVS, ota_dc_gain | clean, match, at least 80 dB | 105.39 dB | 86.53 dB (ff_hot) | extracted | met |
 
 Every figure comes from the CI run `bash .ci/run` on a clean clone of this tree (`signoff run -j 8` of
 `signoff/hormac.toml` and `signoff/hormac_ota.toml`; reports in `build/signoff/*/report.json`); none is from the
 model. "Extracted" means the drawn amplifier's netlist from Magic with its fingers merged, and the sub-ADC row
 involves no amplifier. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis:
 at tt the sampled noise across the capacitors (106.0 uV) and the hold-phase noise across the next stage's
-capacitors, input-referred (151.9 uV), with the next stage's own switches (54.4 uV) printed apart. The offset
-fitted over the ramp is under 0.14 mV at every corner and between -3.5 mV and +9.0 mV over the mismatch samples,
-whose power spreads from 260.5 to 347.6 uW. The drawn amplifier is 46804 um2. The planted faults are caught in the
-same run: crossed feed-forward drains fail loop_phase_margin (35.7 deg at ff_hot), and a dropped via fails lvs of
-hormac_ota. CI took 1424 s on 8 cores and 148.6 CPU-minutes.
+capacitors, input-referred (151.2 uV), with the next stage's own switches (54.5 uV) printed apart. The offset
+fitted over the ramp is under 0.12 mV at every corner and between -9.6 mV and +6.8 mV over the mismatch samples,
+whose power spreads from 267.4 to 341.4 uW. The drawn amplifier is 52692 um2. The planted faults are caught in the
+same run: crossed feed-forward drains fail loop_phase_margin (36.53 deg at ff_hot), and a dropped via fails lvs of
+hormac_ota. CI took 781 s on 8 cores and 74.5 CPU-minutes (signoff/hormac.toml 744 s and 73.3 CPU-minutes,
+signoff/hormac_ota.toml 13 s and 0.6 CPU-minutes).
 
-What extraction moved, against the schematic (`doc/design_notes.rst`): DC gain and headroom not at all, loop phase
-margin by 1 to 2 deg, gain margin by up to 4 dB, rhp_zero_ratio from 24.74 to 11.69 at tt and from 11.33 to 8.09 at
-ss_hot, ss_hot settling from 0.2085 to 0.2278 mV, and noise by under 1 uV.
+What extraction moved, against the schematic (`doc/design_notes.rst`, measured on the layout before the preset and
+routing changes): DC gain and headroom not at all, loop phase margin by 1 to 2 deg, gain margin by up to 4 dB,
+rhp_zero_ratio from 24.74 to 11.69 at tt and from 11.33 to 8.09 at ss_hot, ss_hot settling from 0.2085 to
+0.2278 mV, and noise by under 1 uV. The present layout, with an empty track between the tracks of two pairs, gives
+rhp_zero_ratio 16.62 at tt and 9.54 at ss_hot, and ss_hot settling 0.2330 mV.
 
 ![The drawn amplifier](doc/hormac_ota_layout.png)
 
