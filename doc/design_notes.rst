@@ -412,7 +412,8 @@ them as shorted dummies. ``make pex`` merges the extracted fingers into the sche
 ``signoff run -j 2 signoff/hormac_ota.toml`` passes drc, lvs, pex, the ota_dc_gain row and the dropped-via fault
 (which lvs catches), with an area of 46804 um2 and 1469 fF of wiring. With the 16 um preset switches and the
 mirrored cmc and v1ref risers (see the start-up notes) it passes again in ``signoff run signoff/hormac_ota.toml``,
-with 47654 um2.
+with 47654 um2. With the empty tracks between pairs (see the right-half-plane zero of the extracted stage) the
+CI run gives 52692 um2.
 
 .. list-table::
    :header-rows: 1
