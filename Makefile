@@ -10,7 +10,7 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 
-.PHONY: all netlists symbols rtl pydeps check stage signoff mismatch-loop crossed clean
+.PHONY: all netlists symbols rtl pydeps check stage signoff mismatch-loop crossed clean schematic-png datasheet
 all: netlists rtl pex
 
 # PYTHON PACKAGES
@@ -75,6 +75,18 @@ stage: all pydeps
 
 signoff: all
 	signoff run signoff/hormac.toml
+
+# SCHEMATIC PICTURE
+# xschem prints SVG without a display, and leaves a simulations folder where it runs; ImageMagick turns the SVG
+# into a 32-colour PNG.
+schematic-png: doc/hormac_ota_schematic.png
+
+doc/hormac_ota_schematic.png: cells/hormac_ota.sch hormac/plots.py
+	@mkdir -p build/doc $(HOME)/.xschem
+	cd build/doc && $(XSCHEM) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --command 'xschem zoom_full; xschem print svg hormac_ota.svg 3200 2400; exit' $(abspath $<)
+	$(PYTHON) -m hormac.plots svg build/doc/hormac_ota.svg build/doc/hormac_ota_styled.svg
+	convert build/doc/hormac_ota_styled.svg -trim +repage -colors 32 PNG8:$@
 
 # CROSSED CORNERS, NOT IN CI
 # The block benches at supply, temperature and process crossings beyond the signed-off corners.

@@ -1,5 +1,7 @@
 """Datasheet plots from bench runs: python3 -m hormac.plots stage RUN_FOLDER OUTPUT.png."""
+import re
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -32,7 +34,41 @@ def stage_ramp(folder, output, count=24):
     figure.savefig(output, dpi=90)
 
 
+# SCHEMATIC PICTURE
+# xschem writes its layer colours as CSS classes, which ImageMagick's SVG reader does not apply, so they are
+# written into every element; its line width is too thin to survive the conversion, and its text names no font.
+SCHEMATIC_LINE_WIDTH = 1.2
+SCHEMATIC_FONT = "DejaVu Sans"
+
+
+def inline_svg_styles(text):
+    styles = {}
+    for name, body in re.findall(r"\.(l\d+)\{([^}]*)\}", text):
+        properties = {}
+        for item in body.split(";"):
+            key, colon, value = item.partition(":")
+            if colon:
+                properties[key.strip()] = value.strip()
+        properties["stroke-width"] = f"{SCHEMATIC_LINE_WIDTH:g}"
+        styles[name] = ";".join(f"{key}:{value}" for key, value in properties.items())
+    if not styles:
+        raise ValueError("no layer styles in the SVG")
+    text = re.sub(r"<style.*?</style>", "", text, flags=re.S)
+
+    def replace(match):
+        if match[1] not in styles:
+            raise ValueError(f"layer class {match[1]} has no style")
+        return f'style="{styles[match[1]]};{match[3] or ""}"'
+
+    text = re.sub(r'class="(l\d+)"(\s+style="([^"]*)")?', replace, text)
+    return text.replace("<text ", f'<text font-family="{SCHEMATIC_FONT}" ')
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "stage":
-        raise SystemExit("usage: python3 -m hormac.plots stage RUN_FOLDER OUTPUT.png")
-    stage_ramp(sys.argv[2], sys.argv[3])
+    if len(sys.argv) == 4 and sys.argv[1] == "stage":
+        stage_ramp(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 4 and sys.argv[1] == "svg":
+        Path(sys.argv[3]).write_text(inline_svg_styles(Path(sys.argv[2]).read_text()))
+    else:
+        raise SystemExit("usage: python3 -m hormac.plots stage RUN_FOLDER OUTPUT.png\n"
+                         "       python3 -m hormac.plots svg XSCHEM.svg OUTPUT.svg")
