@@ -76,6 +76,13 @@ stage: all pydeps
 signoff: all
 	signoff run signoff/hormac.toml
 
+# DATASHEET
+# Tables and plots of doc/ from a finished run of signoff/hormac.toml. Run folders of signoff sim can stand in for
+# it, several at once: each row takes its values from all of them, and each plot from the first that ran its bench.
+DATASHEET_RUNS ?= build/signoff/hormac
+datasheet: pydeps
+	$(PYTHON) -m hormac.datasheet $(DATASHEET_RUNS)
+
 # SCHEMATIC PICTURE
 # xschem prints SVG without a display, and leaves a simulations folder where it runs; ImageMagick turns the SVG
 # into a 32-colour PNG.
