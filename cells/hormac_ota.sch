@@ -79,32 +79,32 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1240 600 0 1 {name=MP2D l=1u w=4u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MP2M l=1u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 840 0 1 {name=MN2D l=1u w=2.96u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 720 0 0 {name=MC2D l=0.5u w=4.117u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1960 720 0 0 {name=CSP model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2160 720 0 0 {name=CSN model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2360 720 0 0 {name=CRP model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2560 720 0 0 {name=CRN model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 920 0 0 {name=SRP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 920 2 0 {name=SRP1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 920 0 0 {name=SRN1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 920 2 0 {name=SRN1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 920 0 0 {name=SRP2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3160 920 2 0 {name=SRP2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3420 920 0 0 {name=SRN2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3640 920 2 0 {name=SRN2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1120 0 0 {name=STP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1120 2 0 {name=STP1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1120 0 0 {name=STN1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1120 2 0 {name=STN1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1120 0 0 {name=STP2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3160 1120 2 0 {name=STP2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3420 1120 0 0 {name=STN2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3640 1120 2 0 {name=STN2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1460 0 0 {name=SON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1460 2 0 {name=SOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1460 0 0 {name=SV1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1460 2 0 {name=SV1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1460 0 0 {name=SV2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3160 1460 2 0 {name=SV2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2840 1060 0 0 {name=CSP model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2840 1420 0 0 {name=CSN model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2840 820 0 0 {name=CRP model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2840 1180 0 0 {name=CRN model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 940 0 0 {name=SRP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 940 2 0 {name=SRP1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1300 0 0 {name=SRN1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1300 2 0 {name=SRN1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 940 0 0 {name=SRP2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 940 2 0 {name=SRP2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 1300 0 0 {name=SRN2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 1300 2 0 {name=SRN2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 940 0 0 {name=STP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 940 2 0 {name=STP1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1300 0 0 {name=STN1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 1300 2 0 {name=STN1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 940 0 0 {name=STP2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 940 2 0 {name=STP2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1300 0 0 {name=STN2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1300 2 0 {name=STN2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1600 0 0 {name=SON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1600 2 0 {name=SOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1600 0 0 {name=SV1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1600 2 0 {name=SV1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1600 0 0 {name=SV2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 1600 2 0 {name=SV2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {capa.sym} -1000 1300 0 0 {name=CW1 m=1 value=2f lvs_ignore=open}
 C {capa.sym} -840 1300 0 0 {name=CW2 m=1 value=2f lvs_ignore=open}
 C {capa.sym} -680 1300 0 0 {name=CW3 m=1 value=2f lvs_ignore=open}
@@ -155,12 +155,12 @@ C {capa.sym} 600 1720 0 0 {name=CW47 m=1 value=2f lvs_ignore=open}
 C {capa.sym} 760 1720 0 0 {name=CW48 m=1 value=2f lvs_ignore=open}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MRC l=0.5u w=5.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {capa.sym} -1000 1860 0 0 {name=CW49 m=1 value=2f lvs_ignore=open}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1720 0 0 {name=SRPON l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1720 0 1 {name=SRPOP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1720 0 0 {name=SRNON l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1720 0 1 {name=SRNOP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1720 0 0 {name=SRCN l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3160 1720 0 1 {name=SRCP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1860 0 0 {name=SRPON l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1860 0 1 {name=SRPOP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1860 0 0 {name=SRNON l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1860 0 1 {name=SRNOP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1860 0 0 {name=SRCN l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 1860 0 1 {name=SRCP l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {capa.sym} -840 1860 0 0 {name=CWR1 m=1 value=2f lvs_ignore=open}
 C {capa.sym} -680 1860 0 0 {name=CWR2 m=1 value=2f lvs_ignore=open}
 C {capa.sym} -520 1860 0 0 {name=CWR3 m=1 value=2f lvs_ignore=open}
@@ -394,182 +394,186 @@ N 1560 840 1600 840 {}
 N 1600 840 1600 660 {}
 N 1600 660 1520 660 {}
 N 1600 660 1630 660 {}
-N 1960 690 1930 690 {}
-N 1960 750 1930 750 {}
-N 2160 690 2130 690 {}
-N 2160 750 2130 750 {}
-N 2360 690 2330 690 {}
-N 2360 750 2330 750 {}
-N 2560 690 2530 690 {}
-N 2560 750 2530 750 {}
-N 2000 890 2000 870 {}
-N 2000 870 2180 870 {}
-N 2180 870 2180 890 {}
-N 2000 950 2000 970 {}
-N 2000 970 2180 970 {}
-N 2180 970 2180 950 {}
-N 2000 870 1970 870 {}
-N 2180 970 2210 970 {}
-N 2000 920 2020 920 {}
-N 2180 920 2160 920 {}
-N 1960 920 1930 920 {}
-N 2220 920 2250 920 {}
-N 2480 890 2480 870 {}
-N 2480 870 2660 870 {}
-N 2660 870 2660 890 {}
-N 2480 950 2480 970 {}
-N 2480 970 2660 970 {}
-N 2660 970 2660 950 {}
-N 2480 870 2450 870 {}
-N 2660 970 2690 970 {}
-N 2480 920 2500 920 {}
-N 2660 920 2640 920 {}
-N 2440 920 2410 920 {}
-N 2700 920 2730 920 {}
-N 2960 890 2960 870 {}
-N 2960 870 3140 870 {}
-N 3140 870 3140 890 {}
-N 2960 950 2960 970 {}
-N 2960 970 3140 970 {}
-N 3140 970 3140 950 {}
-N 2960 870 2930 870 {}
-N 3140 970 3170 970 {}
-N 2960 920 2980 920 {}
-N 3140 920 3120 920 {}
-N 2920 920 2890 920 {}
-N 3180 920 3210 920 {}
-N 3440 890 3440 870 {}
-N 3440 870 3620 870 {}
-N 3620 870 3620 890 {}
-N 3440 950 3440 970 {}
-N 3440 970 3620 970 {}
-N 3620 970 3620 950 {}
-N 3440 870 3410 870 {}
-N 3620 970 3650 970 {}
-N 3440 920 3460 920 {}
-N 3620 920 3600 920 {}
-N 3400 920 3370 920 {}
-N 3660 920 3690 920 {}
-N 2000 1090 2000 1070 {}
-N 2000 1070 2180 1070 {}
-N 2180 1070 2180 1090 {}
-N 2000 1150 2000 1170 {}
-N 2000 1170 2180 1170 {}
-N 2180 1170 2180 1150 {}
-N 2000 1070 1970 1070 {}
-N 2180 1170 2210 1170 {}
-N 2000 1120 2020 1120 {}
-N 2180 1120 2160 1120 {}
-N 1960 1120 1930 1120 {}
-N 2220 1120 2250 1120 {}
-N 2480 1090 2480 1070 {}
-N 2480 1070 2660 1070 {}
-N 2660 1070 2660 1090 {}
-N 2480 1150 2480 1170 {}
-N 2480 1170 2660 1170 {}
-N 2660 1170 2660 1150 {}
-N 2480 1070 2450 1070 {}
-N 2660 1170 2690 1170 {}
-N 2480 1120 2500 1120 {}
-N 2660 1120 2640 1120 {}
-N 2440 1120 2410 1120 {}
-N 2700 1120 2730 1120 {}
-N 2960 1090 2960 1070 {}
-N 2960 1070 3140 1070 {}
-N 3140 1070 3140 1090 {}
-N 2960 1150 2960 1170 {}
-N 2960 1170 3140 1170 {}
-N 3140 1170 3140 1150 {}
-N 2960 1070 2930 1070 {}
-N 3140 1170 3170 1170 {}
-N 2960 1120 2980 1120 {}
-N 3140 1120 3120 1120 {}
-N 2920 1120 2890 1120 {}
-N 3180 1120 3210 1120 {}
-N 3440 1090 3440 1070 {}
-N 3440 1070 3620 1070 {}
-N 3620 1070 3620 1090 {}
-N 3440 1150 3440 1170 {}
-N 3440 1170 3620 1170 {}
-N 3620 1170 3620 1150 {}
-N 3440 1070 3410 1070 {}
-N 3620 1170 3650 1170 {}
-N 3440 1120 3460 1120 {}
-N 3620 1120 3600 1120 {}
-N 3400 1120 3370 1120 {}
-N 3660 1120 3690 1120 {}
-N 2000 1430 2000 1410 {}
-N 2000 1410 2180 1410 {}
-N 2180 1410 2180 1430 {}
-N 2000 1490 2000 1510 {}
-N 2000 1510 2180 1510 {}
-N 2180 1510 2180 1490 {}
-N 2000 1410 1970 1410 {}
-N 2180 1510 2210 1510 {}
-N 2000 1460 2020 1460 {}
-N 2180 1460 2160 1460 {}
-N 1960 1460 1930 1460 {}
-N 2220 1460 2250 1460 {}
-N 2480 1430 2480 1410 {}
-N 2480 1410 2660 1410 {}
-N 2660 1410 2660 1430 {}
-N 2480 1490 2480 1510 {}
-N 2480 1510 2660 1510 {}
-N 2660 1510 2660 1490 {}
-N 2480 1410 2450 1410 {}
-N 2660 1510 2690 1510 {}
-N 2480 1460 2500 1460 {}
-N 2660 1460 2640 1460 {}
-N 2440 1460 2410 1460 {}
-N 2700 1460 2730 1460 {}
-N 2960 1430 2960 1410 {}
-N 2960 1410 3140 1410 {}
-N 3140 1410 3140 1430 {}
-N 2960 1490 2960 1510 {}
-N 2960 1510 3140 1510 {}
-N 3140 1510 3140 1490 {}
-N 2960 1410 2930 1410 {}
-N 3140 1510 3170 1510 {}
-N 2960 1460 2980 1460 {}
-N 3140 1460 3120 1460 {}
-N 2920 1460 2890 1460 {}
-N 3180 1460 3210 1460 {}
-N 2000 1690 2000 1670 {}
-N 2000 1670 2180 1670 {}
-N 2180 1670 2180 1690 {}
-N 2000 1750 2000 1770 {}
-N 2000 1770 2180 1770 {}
-N 2180 1770 2180 1750 {}
-N 2000 1670 1970 1670 {}
-N 2180 1770 2210 1770 {}
-N 2000 1720 2020 1720 {}
-N 2180 1720 2160 1720 {}
-N 1960 1720 1930 1720 {}
-N 2220 1720 2250 1720 {}
-N 2480 1690 2480 1670 {}
-N 2480 1670 2660 1670 {}
-N 2660 1670 2660 1690 {}
-N 2480 1750 2480 1770 {}
-N 2480 1770 2660 1770 {}
-N 2660 1770 2660 1750 {}
-N 2480 1670 2450 1670 {}
-N 2660 1770 2690 1770 {}
-N 2480 1720 2500 1720 {}
-N 2660 1720 2640 1720 {}
-N 2440 1720 2410 1720 {}
-N 2700 1720 2730 1720 {}
-N 2960 1690 2960 1670 {}
-N 2960 1670 3140 1670 {}
-N 3140 1670 3140 1690 {}
-N 2960 1750 2960 1770 {}
-N 2960 1770 3140 1770 {}
-N 3140 1770 3140 1750 {}
-N 2960 1670 2930 1670 {}
-N 3140 1770 3170 1770 {}
-N 2960 1720 2980 1720 {}
-N 3140 1720 3120 1720 {}
-N 2920 1720 2890 1720 {}
-N 3180 1720 3210 1720 {}
+N 2000 910 2000 890 {}
+N 2000 890 2180 890 {}
+N 2180 890 2180 910 {}
+N 2000 970 2000 990 {}
+N 2000 990 2180 990 {}
+N 2180 990 2180 970 {}
+N 2180 990 2210 990 {}
+N 2000 940 2020 940 {}
+N 2180 940 2160 940 {}
+N 1960 940 1930 940 {}
+N 2220 940 2250 940 {}
+N 2460 910 2460 890 {}
+N 2460 890 2640 890 {}
+N 2640 890 2640 910 {}
+N 2460 970 2460 990 {}
+N 2460 990 2640 990 {}
+N 2640 990 2640 970 {}
+N 2460 940 2480 940 {}
+N 2640 940 2620 940 {}
+N 2420 940 2390 940 {}
+N 2680 940 2710 940 {}
+N 3100 910 3100 890 {}
+N 3100 890 3280 890 {}
+N 3280 890 3280 910 {}
+N 3100 970 3100 990 {}
+N 3100 990 3280 990 {}
+N 3280 990 3280 970 {}
+N 3100 940 3120 940 {}
+N 3280 940 3260 940 {}
+N 3060 940 3030 940 {}
+N 3320 940 3350 940 {}
+N 3560 910 3560 890 {}
+N 3560 890 3740 890 {}
+N 3740 890 3740 910 {}
+N 3560 970 3560 990 {}
+N 3560 990 3740 990 {}
+N 3740 990 3740 970 {}
+N 3740 990 3770 990 {}
+N 3560 940 3580 940 {}
+N 3740 940 3720 940 {}
+N 3520 940 3490 940 {}
+N 3780 940 3810 940 {}
+N 2180 890 2460 890 {}
+N 3280 890 3560 890 {}
+N 2640 890 2740 890 {}
+N 2740 890 2740 790 {}
+N 2740 790 2840 790 {}
+N 2840 850 2840 890 {}
+N 2840 890 3100 890 {}
+N 2640 990 2840 990 {}
+N 2840 990 2840 1030 {}
+N 2840 1090 3040 1090 {}
+N 3040 1090 3040 990 {}
+N 3040 990 3100 990 {}
+N 2000 1270 2000 1250 {}
+N 2000 1250 2180 1250 {}
+N 2180 1250 2180 1270 {}
+N 2000 1330 2000 1350 {}
+N 2000 1350 2180 1350 {}
+N 2180 1350 2180 1330 {}
+N 2180 1350 2210 1350 {}
+N 2000 1300 2020 1300 {}
+N 2180 1300 2160 1300 {}
+N 1960 1300 1930 1300 {}
+N 2220 1300 2250 1300 {}
+N 2460 1270 2460 1250 {}
+N 2460 1250 2640 1250 {}
+N 2640 1250 2640 1270 {}
+N 2460 1330 2460 1350 {}
+N 2460 1350 2640 1350 {}
+N 2640 1350 2640 1330 {}
+N 2460 1300 2480 1300 {}
+N 2640 1300 2620 1300 {}
+N 2420 1300 2390 1300 {}
+N 2680 1300 2710 1300 {}
+N 3100 1270 3100 1250 {}
+N 3100 1250 3280 1250 {}
+N 3280 1250 3280 1270 {}
+N 3100 1330 3100 1350 {}
+N 3100 1350 3280 1350 {}
+N 3280 1350 3280 1330 {}
+N 3100 1300 3120 1300 {}
+N 3280 1300 3260 1300 {}
+N 3060 1300 3030 1300 {}
+N 3320 1300 3350 1300 {}
+N 3560 1270 3560 1250 {}
+N 3560 1250 3740 1250 {}
+N 3740 1250 3740 1270 {}
+N 3560 1330 3560 1350 {}
+N 3560 1350 3740 1350 {}
+N 3740 1350 3740 1330 {}
+N 3740 1350 3770 1350 {}
+N 3560 1300 3580 1300 {}
+N 3740 1300 3720 1300 {}
+N 3520 1300 3490 1300 {}
+N 3780 1300 3810 1300 {}
+N 2180 1250 2460 1250 {}
+N 3280 1250 3560 1250 {}
+N 2640 1250 2740 1250 {}
+N 2740 1250 2740 1150 {}
+N 2740 1150 2840 1150 {}
+N 2840 1210 2840 1250 {}
+N 2840 1250 3100 1250 {}
+N 2640 1350 2840 1350 {}
+N 2840 1350 2840 1390 {}
+N 2840 1450 3040 1450 {}
+N 3040 1450 3040 1350 {}
+N 3040 1350 3100 1350 {}
+N 2000 1570 2000 1550 {}
+N 2000 1550 2180 1550 {}
+N 2180 1550 2180 1570 {}
+N 2000 1630 2000 1650 {}
+N 2000 1650 2180 1650 {}
+N 2180 1650 2180 1630 {}
+N 2000 1550 1970 1550 {}
+N 2180 1650 2210 1650 {}
+N 2000 1600 2020 1600 {}
+N 2180 1600 2160 1600 {}
+N 1960 1600 1930 1600 {}
+N 2220 1600 2250 1600 {}
+N 2480 1570 2480 1550 {}
+N 2480 1550 2660 1550 {}
+N 2660 1550 2660 1570 {}
+N 2480 1630 2480 1650 {}
+N 2480 1650 2660 1650 {}
+N 2660 1650 2660 1630 {}
+N 2480 1550 2450 1550 {}
+N 2660 1650 2690 1650 {}
+N 2480 1600 2500 1600 {}
+N 2660 1600 2640 1600 {}
+N 2440 1600 2410 1600 {}
+N 2700 1600 2730 1600 {}
+N 2960 1570 2960 1550 {}
+N 2960 1550 3140 1550 {}
+N 3140 1550 3140 1570 {}
+N 2960 1630 2960 1650 {}
+N 2960 1650 3140 1650 {}
+N 3140 1650 3140 1630 {}
+N 2960 1550 2930 1550 {}
+N 3140 1650 3170 1650 {}
+N 2960 1600 2980 1600 {}
+N 3140 1600 3120 1600 {}
+N 2920 1600 2890 1600 {}
+N 3180 1600 3210 1600 {}
+N 2000 1830 2000 1810 {}
+N 2000 1810 2180 1810 {}
+N 2180 1810 2180 1830 {}
+N 2000 1890 2000 1910 {}
+N 2000 1910 2180 1910 {}
+N 2180 1910 2180 1890 {}
+N 2000 1810 1970 1810 {}
+N 2180 1910 2210 1910 {}
+N 2000 1860 2020 1860 {}
+N 2180 1860 2160 1860 {}
+N 1960 1860 1930 1860 {}
+N 2220 1860 2250 1860 {}
+N 2480 1830 2480 1810 {}
+N 2480 1810 2660 1810 {}
+N 2660 1810 2660 1830 {}
+N 2480 1890 2480 1910 {}
+N 2480 1910 2660 1910 {}
+N 2660 1910 2660 1890 {}
+N 2480 1810 2450 1810 {}
+N 2660 1910 2690 1910 {}
+N 2480 1860 2500 1860 {}
+N 2660 1860 2640 1860 {}
+N 2440 1860 2410 1860 {}
+N 2700 1860 2730 1860 {}
+N 2960 1830 2960 1810 {}
+N 2960 1810 3140 1810 {}
+N 3140 1810 3140 1830 {}
+N 2960 1890 2960 1910 {}
+N 2960 1910 3140 1910 {}
+N 3140 1910 3140 1890 {}
+N 2960 1810 2930 1810 {}
+N 3140 1910 3170 1910 {}
+N 2960 1860 2980 1860 {}
+N 3140 1860 3120 1860 {}
+N 2920 1860 2890 1860 {}
+N 3180 1860 3210 1860 {}
 C {vdd.sym} -740 -350 0 0 {name=l1 lab=vdd global=false}
 C {lab_pin.sym} -810 -320 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {vdd.sym} -820 -200 0 0 {name=l3 lab=vdd global=false}
@@ -660,226 +664,214 @@ C {gnd.sym} 1540 720 0 0 {name=l87 lab=vss global=false}
 C {lab_pin.sym} 1450 720 0 0 {name=l88 sig_type=std_logic lab=v1ref}
 C {gnd.sym} 1520 870 0 0 {name=l89 lab=vss global=false}
 C {lab_pin.sym} 1630 660 0 1 {name=l90 sig_type=std_logic lab=cm2}
-C {lab_pin.sym} 1930 690 0 0 {name=l91 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1930 750 0 0 {name=l92 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 2130 690 0 0 {name=l93 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2130 750 0 0 {name=l94 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 2330 690 0 0 {name=l95 sig_type=std_logic lab=crp}
-C {lab_pin.sym} 2330 750 0 0 {name=l96 sig_type=std_logic lab=crpb}
-C {lab_pin.sym} 2530 690 0 0 {name=l97 sig_type=std_logic lab=crn}
-C {lab_pin.sym} 2530 750 0 0 {name=l98 sig_type=std_logic lab=crnb}
-C {lab_pin.sym} 1970 870 0 0 {name=l99 sig_type=std_logic lab=crp}
-C {lab_pin.sym} 2210 970 0 1 {name=l100 sig_type=std_logic lab=vcm}
-C {gnd.sym} 2020 920 0 0 {name=l101 lab=vss global=false}
-C {vdd.sym} 2160 920 0 0 {name=l102 lab=vdd global=false}
-C {lab_pin.sym} 1930 920 0 0 {name=l103 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 2250 920 0 1 {name=l104 sig_type=std_logic lab=ph1_b}
-C {lab_pin.sym} 2450 870 0 0 {name=l105 sig_type=std_logic lab=crn}
-C {lab_pin.sym} 2690 970 0 1 {name=l106 sig_type=std_logic lab=vcm}
-C {gnd.sym} 2500 920 0 0 {name=l107 lab=vss global=false}
-C {vdd.sym} 2640 920 0 0 {name=l108 lab=vdd global=false}
-C {lab_pin.sym} 2410 920 0 0 {name=l109 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 2730 920 0 1 {name=l110 sig_type=std_logic lab=ph1_b}
-C {lab_pin.sym} 2930 870 0 0 {name=l111 sig_type=std_logic lab=crpb}
-C {lab_pin.sym} 3170 970 0 1 {name=l112 sig_type=std_logic lab=cmref}
-C {gnd.sym} 2980 920 0 0 {name=l113 lab=vss global=false}
-C {vdd.sym} 3120 920 0 0 {name=l114 lab=vdd global=false}
-C {lab_pin.sym} 2890 920 0 0 {name=l115 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 3210 920 0 1 {name=l116 sig_type=std_logic lab=ph1_b}
-C {lab_pin.sym} 3410 870 0 0 {name=l117 sig_type=std_logic lab=crnb}
-C {lab_pin.sym} 3650 970 0 1 {name=l118 sig_type=std_logic lab=cmref}
-C {gnd.sym} 3460 920 0 0 {name=l119 lab=vss global=false}
-C {vdd.sym} 3600 920 0 0 {name=l120 lab=vdd global=false}
-C {lab_pin.sym} 3370 920 0 0 {name=l121 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 3690 920 0 1 {name=l122 sig_type=std_logic lab=ph1_b}
-C {lab_pin.sym} 1970 1070 0 0 {name=l123 sig_type=std_logic lab=crp}
-C {lab_pin.sym} 2210 1170 0 1 {name=l124 sig_type=std_logic lab=outp}
-C {gnd.sym} 2020 1120 0 0 {name=l125 lab=vss global=false}
-C {vdd.sym} 2160 1120 0 0 {name=l126 lab=vdd global=false}
-C {lab_pin.sym} 1930 1120 0 0 {name=l127 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 2250 1120 0 1 {name=l128 sig_type=std_logic lab=ph2_b}
-C {lab_pin.sym} 2450 1070 0 0 {name=l129 sig_type=std_logic lab=crn}
-C {lab_pin.sym} 2690 1170 0 1 {name=l130 sig_type=std_logic lab=outn}
-C {gnd.sym} 2500 1120 0 0 {name=l131 lab=vss global=false}
-C {vdd.sym} 2640 1120 0 0 {name=l132 lab=vdd global=false}
-C {lab_pin.sym} 2410 1120 0 0 {name=l133 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 2730 1120 0 1 {name=l134 sig_type=std_logic lab=ph2_b}
-C {lab_pin.sym} 2930 1070 0 0 {name=l135 sig_type=std_logic lab=crpb}
-C {lab_pin.sym} 3170 1170 0 1 {name=l136 sig_type=std_logic lab=cmc}
-C {gnd.sym} 2980 1120 0 0 {name=l137 lab=vss global=false}
-C {vdd.sym} 3120 1120 0 0 {name=l138 lab=vdd global=false}
-C {lab_pin.sym} 2890 1120 0 0 {name=l139 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 3210 1120 0 1 {name=l140 sig_type=std_logic lab=ph2_b}
-C {lab_pin.sym} 3410 1070 0 0 {name=l141 sig_type=std_logic lab=crnb}
-C {lab_pin.sym} 3650 1170 0 1 {name=l142 sig_type=std_logic lab=cmc}
-C {gnd.sym} 3460 1120 0 0 {name=l143 lab=vss global=false}
-C {vdd.sym} 3600 1120 0 0 {name=l144 lab=vdd global=false}
-C {lab_pin.sym} 3370 1120 0 0 {name=l145 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 3690 1120 0 1 {name=l146 sig_type=std_logic lab=ph2_b}
-C {lab_pin.sym} 1970 1410 0 0 {name=l147 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2210 1510 0 1 {name=l148 sig_type=std_logic lab=outn}
-C {gnd.sym} 2020 1460 0 0 {name=l149 lab=vss global=false}
-C {vdd.sym} 2160 1460 0 0 {name=l150 lab=vdd global=false}
-C {lab_pin.sym} 1930 1460 0 0 {name=l151 sig_type=std_logic lab=rsta}
-C {lab_pin.sym} 2250 1460 0 1 {name=l152 sig_type=std_logic lab=rsta_b}
-C {lab_pin.sym} 2450 1410 0 0 {name=l153 sig_type=std_logic lab=v1p}
-C {lab_pin.sym} 2690 1510 0 1 {name=l154 sig_type=std_logic lab=v1n}
-C {gnd.sym} 2500 1460 0 0 {name=l155 lab=vss global=false}
-C {vdd.sym} 2640 1460 0 0 {name=l156 lab=vdd global=false}
-C {lab_pin.sym} 2410 1460 0 0 {name=l157 sig_type=std_logic lab=rsta}
-C {lab_pin.sym} 2730 1460 0 1 {name=l158 sig_type=std_logic lab=rsta_b}
-C {lab_pin.sym} 2930 1410 0 0 {name=l159 sig_type=std_logic lab=v2p}
-C {lab_pin.sym} 3170 1510 0 1 {name=l160 sig_type=std_logic lab=v2n}
-C {gnd.sym} 2980 1460 0 0 {name=l161 lab=vss global=false}
-C {vdd.sym} 3120 1460 0 0 {name=l162 lab=vdd global=false}
-C {lab_pin.sym} 2890 1460 0 0 {name=l163 sig_type=std_logic lab=rsta}
-C {lab_pin.sym} 3210 1460 0 1 {name=l164 sig_type=std_logic lab=rsta_b}
-C {lab_pin.sym} 1970 1670 0 0 {name=l165 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2210 1770 0 1 {name=l166 sig_type=std_logic lab=vcm}
-C {gnd.sym} 2020 1720 0 0 {name=l167 lab=vss global=false}
-C {vdd.sym} 2160 1720 0 0 {name=l168 lab=vdd global=false}
-C {lab_pin.sym} 1930 1720 0 0 {name=l169 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2250 1720 0 1 {name=l170 sig_type=std_logic lab=preset_b}
-C {lab_pin.sym} 2450 1670 0 0 {name=l171 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2690 1770 0 1 {name=l172 sig_type=std_logic lab=vcm}
-C {gnd.sym} 2500 1720 0 0 {name=l173 lab=vss global=false}
-C {vdd.sym} 2640 1720 0 0 {name=l174 lab=vdd global=false}
-C {lab_pin.sym} 2410 1720 0 0 {name=l175 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2730 1720 0 1 {name=l176 sig_type=std_logic lab=preset_b}
-C {lab_pin.sym} 2930 1670 0 0 {name=l177 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 3170 1770 0 1 {name=l178 sig_type=std_logic lab=cmref}
-C {gnd.sym} 2980 1720 0 0 {name=l179 lab=vss global=false}
-C {vdd.sym} 3120 1720 0 0 {name=l180 lab=vdd global=false}
-C {lab_pin.sym} 2890 1720 0 0 {name=l181 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 3210 1720 0 1 {name=l182 sig_type=std_logic lab=preset_b}
-C {lab_pin.sym} -1000 1270 0 0 {name=l183 sig_type=std_logic lab=s1}
-C {gnd.sym} -1000 1330 0 0 {name=l184 lab=vss global=false}
-C {lab_pin.sym} -840 1270 0 0 {name=l185 sig_type=std_logic lab=pbias}
-C {gnd.sym} -840 1330 0 0 {name=l186 lab=vss global=false}
-C {lab_pin.sym} -680 1270 0 0 {name=l187 sig_type=std_logic lab=fp}
-C {gnd.sym} -680 1330 0 0 {name=l188 lab=vss global=false}
-C {lab_pin.sym} -520 1270 0 0 {name=l189 sig_type=std_logic lab=inn}
-C {gnd.sym} -520 1330 0 0 {name=l190 lab=vss global=false}
-C {lab_pin.sym} -360 1270 0 0 {name=l191 sig_type=std_logic lab=fn}
-C {gnd.sym} -360 1330 0 0 {name=l192 lab=vss global=false}
-C {lab_pin.sym} -200 1270 0 0 {name=l193 sig_type=std_logic lab=inp}
-C {gnd.sym} -200 1330 0 0 {name=l194 lab=vss global=false}
-C {lab_pin.sym} -40 1270 0 0 {name=l195 sig_type=std_logic lab=nsink}
-C {gnd.sym} -40 1330 0 0 {name=l196 lab=vss global=false}
-C {lab_pin.sym} 120 1270 0 0 {name=l197 sig_type=std_logic lab=rsp}
-C {gnd.sym} 120 1330 0 0 {name=l198 lab=vss global=false}
-C {lab_pin.sym} 280 1270 0 0 {name=l199 sig_type=std_logic lab=rsn}
-C {gnd.sym} 280 1330 0 0 {name=l200 lab=vss global=false}
-C {lab_pin.sym} 440 1270 0 0 {name=l201 sig_type=std_logic lab=v1p}
-C {gnd.sym} 440 1330 0 0 {name=l202 lab=vss global=false}
-C {lab_pin.sym} 600 1270 0 0 {name=l203 sig_type=std_logic lab=ncasc}
-C {gnd.sym} 600 1330 0 0 {name=l204 lab=vss global=false}
-C {lab_pin.sym} 760 1270 0 0 {name=l205 sig_type=std_logic lab=pcasc}
-C {gnd.sym} 760 1330 0 0 {name=l206 lab=vss global=false}
-C {lab_pin.sym} -1000 1410 0 0 {name=l207 sig_type=std_logic lab=plp}
-C {gnd.sym} -1000 1470 0 0 {name=l208 lab=vss global=false}
-C {lab_pin.sym} -840 1410 0 0 {name=l209 sig_type=std_logic lab=cm1}
-C {gnd.sym} -840 1470 0 0 {name=l210 lab=vss global=false}
-C {lab_pin.sym} -680 1410 0 0 {name=l211 sig_type=std_logic lab=v1n}
-C {gnd.sym} -680 1470 0 0 {name=l212 lab=vss global=false}
-C {lab_pin.sym} -520 1410 0 0 {name=l213 sig_type=std_logic lab=pln}
-C {gnd.sym} -520 1470 0 0 {name=l214 lab=vss global=false}
-C {lab_pin.sym} -360 1410 0 0 {name=l215 sig_type=std_logic lab=cmx}
-C {gnd.sym} -360 1470 0 0 {name=l216 lab=vss global=false}
-C {lab_pin.sym} -200 1410 0 0 {name=l217 sig_type=std_logic lab=ddp}
-C {gnd.sym} -200 1470 0 0 {name=l218 lab=vss global=false}
-C {lab_pin.sym} -40 1410 0 0 {name=l219 sig_type=std_logic lab=v1ref}
-C {gnd.sym} -40 1470 0 0 {name=l220 lab=vss global=false}
-C {lab_pin.sym} 120 1410 0 0 {name=l221 sig_type=std_logic lab=ddn}
-C {gnd.sym} 120 1470 0 0 {name=l222 lab=vss global=false}
-C {lab_pin.sym} 280 1410 0 0 {name=l223 sig_type=std_logic lab=ntail}
-C {gnd.sym} 280 1470 0 0 {name=l224 lab=vss global=false}
-C {lab_pin.sym} 440 1410 0 0 {name=l225 sig_type=std_logic lab=v2p}
-C {gnd.sym} 440 1470 0 0 {name=l226 lab=vss global=false}
-C {lab_pin.sym} 600 1410 0 0 {name=l227 sig_type=std_logic lab=t2}
-C {gnd.sym} 600 1470 0 0 {name=l228 lab=vss global=false}
-C {lab_pin.sym} 760 1410 0 0 {name=l229 sig_type=std_logic lab=v2n}
-C {gnd.sym} 760 1470 0 0 {name=l230 lab=vss global=false}
-C {lab_pin.sym} -1000 1550 0 0 {name=l231 sig_type=std_logic lab=nf}
-C {gnd.sym} -1000 1610 0 0 {name=l232 lab=vss global=false}
-C {lab_pin.sym} -840 1550 0 0 {name=l233 sig_type=std_logic lab=df}
-C {gnd.sym} -840 1610 0 0 {name=l234 lab=vss global=false}
-C {lab_pin.sym} -680 1550 0 0 {name=l235 sig_type=std_logic lab=cm2}
-C {gnd.sym} -680 1610 0 0 {name=l236 lab=vss global=false}
-C {lab_pin.sym} -520 1550 0 0 {name=l237 sig_type=std_logic lab=sf}
-C {gnd.sym} -520 1610 0 0 {name=l238 lab=vss global=false}
-C {lab_pin.sym} -360 1550 0 0 {name=l239 sig_type=std_logic lab=ffp}
-C {gnd.sym} -360 1610 0 0 {name=l240 lab=vss global=false}
-C {lab_pin.sym} -200 1550 0 0 {name=l241 sig_type=std_logic lab=ffn}
-C {gnd.sym} -200 1610 0 0 {name=l242 lab=vss global=false}
-C {lab_pin.sym} -40 1550 0 0 {name=l243 sig_type=std_logic lab=ffcasc}
-C {gnd.sym} -40 1610 0 0 {name=l244 lab=vss global=false}
-C {lab_pin.sym} 120 1550 0 0 {name=l245 sig_type=std_logic lab=outp}
-C {gnd.sym} 120 1610 0 0 {name=l246 lab=vss global=false}
-C {lab_pin.sym} 280 1550 0 0 {name=l247 sig_type=std_logic lab=outn}
-C {gnd.sym} 280 1610 0 0 {name=l248 lab=vss global=false}
-C {lab_pin.sym} 440 1550 0 0 {name=l249 sig_type=std_logic lab=cmc}
-C {gnd.sym} 440 1610 0 0 {name=l250 lab=vss global=false}
-C {lab_pin.sym} 600 1550 0 0 {name=l251 sig_type=std_logic lab=zp}
-C {gnd.sym} 600 1610 0 0 {name=l252 lab=vss global=false}
-C {lab_pin.sym} 760 1550 0 0 {name=l253 sig_type=std_logic lab=zn}
-C {gnd.sym} 760 1610 0 0 {name=l254 lab=vss global=false}
-C {lab_pin.sym} -1000 1690 0 0 {name=l255 sig_type=std_logic lab=cm2d}
-C {gnd.sym} -1000 1750 0 0 {name=l256 lab=vss global=false}
-C {lab_pin.sym} -840 1690 0 0 {name=l257 sig_type=std_logic lab=d2}
-C {gnd.sym} -840 1750 0 0 {name=l258 lab=vss global=false}
-C {lab_pin.sym} -680 1690 0 0 {name=l259 sig_type=std_logic lab=crp}
-C {gnd.sym} -680 1750 0 0 {name=l260 lab=vss global=false}
-C {lab_pin.sym} -520 1690 0 0 {name=l261 sig_type=std_logic lab=crpb}
-C {gnd.sym} -520 1750 0 0 {name=l262 lab=vss global=false}
-C {lab_pin.sym} -360 1690 0 0 {name=l263 sig_type=std_logic lab=crn}
-C {gnd.sym} -360 1750 0 0 {name=l264 lab=vss global=false}
-C {lab_pin.sym} -200 1690 0 0 {name=l265 sig_type=std_logic lab=crnb}
-C {gnd.sym} -200 1750 0 0 {name=l266 lab=vss global=false}
-C {lab_pin.sym} -40 1690 0 0 {name=l267 sig_type=std_logic lab=ph1}
-C {gnd.sym} -40 1750 0 0 {name=l268 lab=vss global=false}
-C {lab_pin.sym} 120 1690 0 0 {name=l269 sig_type=std_logic lab=vcm}
-C {gnd.sym} 120 1750 0 0 {name=l270 lab=vss global=false}
-C {lab_pin.sym} 280 1690 0 0 {name=l271 sig_type=std_logic lab=ph1_b}
-C {gnd.sym} 280 1750 0 0 {name=l272 lab=vss global=false}
-C {lab_pin.sym} 440 1690 0 0 {name=l273 sig_type=std_logic lab=cmref}
-C {gnd.sym} 440 1750 0 0 {name=l274 lab=vss global=false}
-C {lab_pin.sym} 600 1690 0 0 {name=l275 sig_type=std_logic lab=ph2}
-C {gnd.sym} 600 1750 0 0 {name=l276 lab=vss global=false}
-C {lab_pin.sym} 760 1690 0 0 {name=l277 sig_type=std_logic lab=ph2_b}
-C {gnd.sym} 760 1750 0 0 {name=l278 lab=vss global=false}
-C {lab_pin.sym} -1000 1830 0 0 {name=l279 sig_type=std_logic lab=cm2r}
-C {gnd.sym} -1000 1890 0 0 {name=l280 lab=vss global=false}
-C {lab_pin.sym} -840 1830 0 0 {name=l281 sig_type=std_logic lab=rsta}
-C {gnd.sym} -840 1890 0 0 {name=l282 lab=vss global=false}
-C {lab_pin.sym} -680 1830 0 0 {name=l283 sig_type=std_logic lab=rsta_b}
-C {gnd.sym} -680 1890 0 0 {name=l284 lab=vss global=false}
-C {lab_pin.sym} -520 1830 0 0 {name=l285 sig_type=std_logic lab=preset}
-C {gnd.sym} -520 1890 0 0 {name=l286 lab=vss global=false}
-C {lab_pin.sym} -360 1830 0 0 {name=l287 sig_type=std_logic lab=preset_b}
-C {gnd.sym} -360 1890 0 0 {name=l288 lab=vss global=false}
-C {lab_wire.sym} 210 -260 0 0 {name=l289 lab=s1}
-C {lab_wire.sym} -30 -50 0 0 {name=l290 lab=fp}
-C {lab_wire.sym} 470 -50 0 0 {name=l291 lab=fn}
-C {lab_wire.sym} -180 60 0 0 {name=l292 lab=rsp}
-C {lab_wire.sym} 620 60 0 0 {name=l293 lab=rsn}
-C {lab_wire.sym} -180 -270 0 0 {name=l294 lab=plp}
-C {lab_wire.sym} 620 -270 0 0 {name=l295 lab=pln}
-C {lab_wire.sym} 190 700 0 0 {name=l296 lab=cmx}
-C {lab_wire.sym} -10 840 0 0 {name=l297 lab=ddp}
-C {lab_wire.sym} 390 840 0 0 {name=l298 lab=ddn}
-C {lab_wire.sym} 1250 -30 0 0 {name=l299 lab=t2}
-C {lab_wire.sym} 920 780 0 0 {name=l300 lab=df}
-C {lab_wire.sym} -750 -260 0 0 {name=l301 lab=sf}
-C {lab_wire.sym} -830 -80 0 0 {name=l302 lab=ffp}
-C {lab_wire.sym} -670 -80 0 0 {name=l303 lab=ffn}
-C {lab_wire.sym} 2020 -160 0 0 {name=l304 lab=outp}
-C {lab_wire.sym} 2620 -160 0 0 {name=l305 lab=outn}
-C {lab_wire.sym} 2080 110 0 0 {name=l306 lab=zp}
-C {lab_wire.sym} 2700 190 0 0 {name=l307 lab=zn}
-C {lab_wire.sym} 1200 780 0 0 {name=l308 lab=cm2r}
-C {lab_wire.sym} 1370 600 0 0 {name=l309 lab=cm2d}
-C {lab_wire.sym} 1520 780 0 0 {name=l310 lab=d2}
+C {lab_pin.sym} 2210 990 0 1 {name=l91 sig_type=std_logic lab=vcm}
+C {gnd.sym} 2020 940 0 0 {name=l92 lab=vss global=false}
+C {vdd.sym} 2160 940 0 0 {name=l93 lab=vdd global=false}
+C {lab_pin.sym} 1930 940 0 0 {name=l94 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 2250 940 0 1 {name=l95 sig_type=std_logic lab=ph1_b}
+C {gnd.sym} 2480 940 0 0 {name=l96 lab=vss global=false}
+C {vdd.sym} 2620 940 0 0 {name=l97 lab=vdd global=false}
+C {lab_pin.sym} 2390 940 0 0 {name=l98 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 2710 940 0 1 {name=l99 sig_type=std_logic lab=ph2_b}
+C {gnd.sym} 3120 940 0 0 {name=l100 lab=vss global=false}
+C {vdd.sym} 3260 940 0 0 {name=l101 lab=vdd global=false}
+C {lab_pin.sym} 3030 940 0 0 {name=l102 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 3350 940 0 1 {name=l103 sig_type=std_logic lab=ph2_b}
+C {lab_pin.sym} 3770 990 0 1 {name=l104 sig_type=std_logic lab=cmref}
+C {gnd.sym} 3580 940 0 0 {name=l105 lab=vss global=false}
+C {vdd.sym} 3720 940 0 0 {name=l106 lab=vdd global=false}
+C {lab_pin.sym} 3490 940 0 0 {name=l107 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 3810 940 0 1 {name=l108 sig_type=std_logic lab=ph1_b}
+C {lab_wire.sym} 2700 990 0 0 {name=l109 lab=outp}
+C {lab_wire.sym} 3070 990 0 0 {name=l110 lab=cmc}
+C {lab_pin.sym} 2210 1350 0 1 {name=l111 sig_type=std_logic lab=vcm}
+C {gnd.sym} 2020 1300 0 0 {name=l112 lab=vss global=false}
+C {vdd.sym} 2160 1300 0 0 {name=l113 lab=vdd global=false}
+C {lab_pin.sym} 1930 1300 0 0 {name=l114 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 2250 1300 0 1 {name=l115 sig_type=std_logic lab=ph1_b}
+C {gnd.sym} 2480 1300 0 0 {name=l116 lab=vss global=false}
+C {vdd.sym} 2620 1300 0 0 {name=l117 lab=vdd global=false}
+C {lab_pin.sym} 2390 1300 0 0 {name=l118 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 2710 1300 0 1 {name=l119 sig_type=std_logic lab=ph2_b}
+C {gnd.sym} 3120 1300 0 0 {name=l120 lab=vss global=false}
+C {vdd.sym} 3260 1300 0 0 {name=l121 lab=vdd global=false}
+C {lab_pin.sym} 3030 1300 0 0 {name=l122 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 3350 1300 0 1 {name=l123 sig_type=std_logic lab=ph2_b}
+C {lab_pin.sym} 3770 1350 0 1 {name=l124 sig_type=std_logic lab=cmref}
+C {gnd.sym} 3580 1300 0 0 {name=l125 lab=vss global=false}
+C {vdd.sym} 3720 1300 0 0 {name=l126 lab=vdd global=false}
+C {lab_pin.sym} 3490 1300 0 0 {name=l127 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 3810 1300 0 1 {name=l128 sig_type=std_logic lab=ph1_b}
+C {lab_wire.sym} 2700 1350 0 0 {name=l129 lab=outn}
+C {lab_wire.sym} 3070 1350 0 0 {name=l130 lab=cmc}
+C {lab_pin.sym} 1970 1550 0 0 {name=l131 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2210 1650 0 1 {name=l132 sig_type=std_logic lab=outn}
+C {gnd.sym} 2020 1600 0 0 {name=l133 lab=vss global=false}
+C {vdd.sym} 2160 1600 0 0 {name=l134 lab=vdd global=false}
+C {lab_pin.sym} 1930 1600 0 0 {name=l135 sig_type=std_logic lab=rsta}
+C {lab_pin.sym} 2250 1600 0 1 {name=l136 sig_type=std_logic lab=rsta_b}
+C {lab_pin.sym} 2450 1550 0 0 {name=l137 sig_type=std_logic lab=v1p}
+C {lab_pin.sym} 2690 1650 0 1 {name=l138 sig_type=std_logic lab=v1n}
+C {gnd.sym} 2500 1600 0 0 {name=l139 lab=vss global=false}
+C {vdd.sym} 2640 1600 0 0 {name=l140 lab=vdd global=false}
+C {lab_pin.sym} 2410 1600 0 0 {name=l141 sig_type=std_logic lab=rsta}
+C {lab_pin.sym} 2730 1600 0 1 {name=l142 sig_type=std_logic lab=rsta_b}
+C {lab_pin.sym} 2930 1550 0 0 {name=l143 sig_type=std_logic lab=v2p}
+C {lab_pin.sym} 3170 1650 0 1 {name=l144 sig_type=std_logic lab=v2n}
+C {gnd.sym} 2980 1600 0 0 {name=l145 lab=vss global=false}
+C {vdd.sym} 3120 1600 0 0 {name=l146 lab=vdd global=false}
+C {lab_pin.sym} 2890 1600 0 0 {name=l147 sig_type=std_logic lab=rsta}
+C {lab_pin.sym} 3210 1600 0 1 {name=l148 sig_type=std_logic lab=rsta_b}
+C {lab_pin.sym} 1970 1810 0 0 {name=l149 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2210 1910 0 1 {name=l150 sig_type=std_logic lab=vcm}
+C {gnd.sym} 2020 1860 0 0 {name=l151 lab=vss global=false}
+C {vdd.sym} 2160 1860 0 0 {name=l152 lab=vdd global=false}
+C {lab_pin.sym} 1930 1860 0 0 {name=l153 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 2250 1860 0 1 {name=l154 sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} 2450 1810 0 0 {name=l155 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2690 1910 0 1 {name=l156 sig_type=std_logic lab=vcm}
+C {gnd.sym} 2500 1860 0 0 {name=l157 lab=vss global=false}
+C {vdd.sym} 2640 1860 0 0 {name=l158 lab=vdd global=false}
+C {lab_pin.sym} 2410 1860 0 0 {name=l159 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 2730 1860 0 1 {name=l160 sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} 2930 1810 0 0 {name=l161 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 3170 1910 0 1 {name=l162 sig_type=std_logic lab=cmref}
+C {gnd.sym} 2980 1860 0 0 {name=l163 lab=vss global=false}
+C {vdd.sym} 3120 1860 0 0 {name=l164 lab=vdd global=false}
+C {lab_pin.sym} 2890 1860 0 0 {name=l165 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 3210 1860 0 1 {name=l166 sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} -1000 1270 0 0 {name=l167 sig_type=std_logic lab=s1}
+C {gnd.sym} -1000 1330 0 0 {name=l168 lab=vss global=false}
+C {lab_pin.sym} -840 1270 0 0 {name=l169 sig_type=std_logic lab=pbias}
+C {gnd.sym} -840 1330 0 0 {name=l170 lab=vss global=false}
+C {lab_pin.sym} -680 1270 0 0 {name=l171 sig_type=std_logic lab=fp}
+C {gnd.sym} -680 1330 0 0 {name=l172 lab=vss global=false}
+C {lab_pin.sym} -520 1270 0 0 {name=l173 sig_type=std_logic lab=inn}
+C {gnd.sym} -520 1330 0 0 {name=l174 lab=vss global=false}
+C {lab_pin.sym} -360 1270 0 0 {name=l175 sig_type=std_logic lab=fn}
+C {gnd.sym} -360 1330 0 0 {name=l176 lab=vss global=false}
+C {lab_pin.sym} -200 1270 0 0 {name=l177 sig_type=std_logic lab=inp}
+C {gnd.sym} -200 1330 0 0 {name=l178 lab=vss global=false}
+C {lab_pin.sym} -40 1270 0 0 {name=l179 sig_type=std_logic lab=nsink}
+C {gnd.sym} -40 1330 0 0 {name=l180 lab=vss global=false}
+C {lab_pin.sym} 120 1270 0 0 {name=l181 sig_type=std_logic lab=rsp}
+C {gnd.sym} 120 1330 0 0 {name=l182 lab=vss global=false}
+C {lab_pin.sym} 280 1270 0 0 {name=l183 sig_type=std_logic lab=rsn}
+C {gnd.sym} 280 1330 0 0 {name=l184 lab=vss global=false}
+C {lab_pin.sym} 440 1270 0 0 {name=l185 sig_type=std_logic lab=v1p}
+C {gnd.sym} 440 1330 0 0 {name=l186 lab=vss global=false}
+C {lab_pin.sym} 600 1270 0 0 {name=l187 sig_type=std_logic lab=ncasc}
+C {gnd.sym} 600 1330 0 0 {name=l188 lab=vss global=false}
+C {lab_pin.sym} 760 1270 0 0 {name=l189 sig_type=std_logic lab=pcasc}
+C {gnd.sym} 760 1330 0 0 {name=l190 lab=vss global=false}
+C {lab_pin.sym} -1000 1410 0 0 {name=l191 sig_type=std_logic lab=plp}
+C {gnd.sym} -1000 1470 0 0 {name=l192 lab=vss global=false}
+C {lab_pin.sym} -840 1410 0 0 {name=l193 sig_type=std_logic lab=cm1}
+C {gnd.sym} -840 1470 0 0 {name=l194 lab=vss global=false}
+C {lab_pin.sym} -680 1410 0 0 {name=l195 sig_type=std_logic lab=v1n}
+C {gnd.sym} -680 1470 0 0 {name=l196 lab=vss global=false}
+C {lab_pin.sym} -520 1410 0 0 {name=l197 sig_type=std_logic lab=pln}
+C {gnd.sym} -520 1470 0 0 {name=l198 lab=vss global=false}
+C {lab_pin.sym} -360 1410 0 0 {name=l199 sig_type=std_logic lab=cmx}
+C {gnd.sym} -360 1470 0 0 {name=l200 lab=vss global=false}
+C {lab_pin.sym} -200 1410 0 0 {name=l201 sig_type=std_logic lab=ddp}
+C {gnd.sym} -200 1470 0 0 {name=l202 lab=vss global=false}
+C {lab_pin.sym} -40 1410 0 0 {name=l203 sig_type=std_logic lab=v1ref}
+C {gnd.sym} -40 1470 0 0 {name=l204 lab=vss global=false}
+C {lab_pin.sym} 120 1410 0 0 {name=l205 sig_type=std_logic lab=ddn}
+C {gnd.sym} 120 1470 0 0 {name=l206 lab=vss global=false}
+C {lab_pin.sym} 280 1410 0 0 {name=l207 sig_type=std_logic lab=ntail}
+C {gnd.sym} 280 1470 0 0 {name=l208 lab=vss global=false}
+C {lab_pin.sym} 440 1410 0 0 {name=l209 sig_type=std_logic lab=v2p}
+C {gnd.sym} 440 1470 0 0 {name=l210 lab=vss global=false}
+C {lab_pin.sym} 600 1410 0 0 {name=l211 sig_type=std_logic lab=t2}
+C {gnd.sym} 600 1470 0 0 {name=l212 lab=vss global=false}
+C {lab_pin.sym} 760 1410 0 0 {name=l213 sig_type=std_logic lab=v2n}
+C {gnd.sym} 760 1470 0 0 {name=l214 lab=vss global=false}
+C {lab_pin.sym} -1000 1550 0 0 {name=l215 sig_type=std_logic lab=nf}
+C {gnd.sym} -1000 1610 0 0 {name=l216 lab=vss global=false}
+C {lab_pin.sym} -840 1550 0 0 {name=l217 sig_type=std_logic lab=df}
+C {gnd.sym} -840 1610 0 0 {name=l218 lab=vss global=false}
+C {lab_pin.sym} -680 1550 0 0 {name=l219 sig_type=std_logic lab=cm2}
+C {gnd.sym} -680 1610 0 0 {name=l220 lab=vss global=false}
+C {lab_pin.sym} -520 1550 0 0 {name=l221 sig_type=std_logic lab=sf}
+C {gnd.sym} -520 1610 0 0 {name=l222 lab=vss global=false}
+C {lab_pin.sym} -360 1550 0 0 {name=l223 sig_type=std_logic lab=ffp}
+C {gnd.sym} -360 1610 0 0 {name=l224 lab=vss global=false}
+C {lab_pin.sym} -200 1550 0 0 {name=l225 sig_type=std_logic lab=ffn}
+C {gnd.sym} -200 1610 0 0 {name=l226 lab=vss global=false}
+C {lab_pin.sym} -40 1550 0 0 {name=l227 sig_type=std_logic lab=ffcasc}
+C {gnd.sym} -40 1610 0 0 {name=l228 lab=vss global=false}
+C {lab_pin.sym} 120 1550 0 0 {name=l229 sig_type=std_logic lab=outp}
+C {gnd.sym} 120 1610 0 0 {name=l230 lab=vss global=false}
+C {lab_pin.sym} 280 1550 0 0 {name=l231 sig_type=std_logic lab=outn}
+C {gnd.sym} 280 1610 0 0 {name=l232 lab=vss global=false}
+C {lab_pin.sym} 440 1550 0 0 {name=l233 sig_type=std_logic lab=cmc}
+C {gnd.sym} 440 1610 0 0 {name=l234 lab=vss global=false}
+C {lab_pin.sym} 600 1550 0 0 {name=l235 sig_type=std_logic lab=zp}
+C {gnd.sym} 600 1610 0 0 {name=l236 lab=vss global=false}
+C {lab_pin.sym} 760 1550 0 0 {name=l237 sig_type=std_logic lab=zn}
+C {gnd.sym} 760 1610 0 0 {name=l238 lab=vss global=false}
+C {lab_pin.sym} -1000 1690 0 0 {name=l239 sig_type=std_logic lab=cm2d}
+C {gnd.sym} -1000 1750 0 0 {name=l240 lab=vss global=false}
+C {lab_pin.sym} -840 1690 0 0 {name=l241 sig_type=std_logic lab=d2}
+C {gnd.sym} -840 1750 0 0 {name=l242 lab=vss global=false}
+C {lab_pin.sym} -680 1690 0 0 {name=l243 sig_type=std_logic lab=crp}
+C {gnd.sym} -680 1750 0 0 {name=l244 lab=vss global=false}
+C {lab_pin.sym} -520 1690 0 0 {name=l245 sig_type=std_logic lab=crpb}
+C {gnd.sym} -520 1750 0 0 {name=l246 lab=vss global=false}
+C {lab_pin.sym} -360 1690 0 0 {name=l247 sig_type=std_logic lab=crn}
+C {gnd.sym} -360 1750 0 0 {name=l248 lab=vss global=false}
+C {lab_pin.sym} -200 1690 0 0 {name=l249 sig_type=std_logic lab=crnb}
+C {gnd.sym} -200 1750 0 0 {name=l250 lab=vss global=false}
+C {lab_pin.sym} -40 1690 0 0 {name=l251 sig_type=std_logic lab=ph1}
+C {gnd.sym} -40 1750 0 0 {name=l252 lab=vss global=false}
+C {lab_pin.sym} 120 1690 0 0 {name=l253 sig_type=std_logic lab=vcm}
+C {gnd.sym} 120 1750 0 0 {name=l254 lab=vss global=false}
+C {lab_pin.sym} 280 1690 0 0 {name=l255 sig_type=std_logic lab=ph1_b}
+C {gnd.sym} 280 1750 0 0 {name=l256 lab=vss global=false}
+C {lab_pin.sym} 440 1690 0 0 {name=l257 sig_type=std_logic lab=cmref}
+C {gnd.sym} 440 1750 0 0 {name=l258 lab=vss global=false}
+C {lab_pin.sym} 600 1690 0 0 {name=l259 sig_type=std_logic lab=ph2}
+C {gnd.sym} 600 1750 0 0 {name=l260 lab=vss global=false}
+C {lab_pin.sym} 760 1690 0 0 {name=l261 sig_type=std_logic lab=ph2_b}
+C {gnd.sym} 760 1750 0 0 {name=l262 lab=vss global=false}
+C {lab_pin.sym} -1000 1830 0 0 {name=l263 sig_type=std_logic lab=cm2r}
+C {gnd.sym} -1000 1890 0 0 {name=l264 lab=vss global=false}
+C {lab_pin.sym} -840 1830 0 0 {name=l265 sig_type=std_logic lab=rsta}
+C {gnd.sym} -840 1890 0 0 {name=l266 lab=vss global=false}
+C {lab_pin.sym} -680 1830 0 0 {name=l267 sig_type=std_logic lab=rsta_b}
+C {gnd.sym} -680 1890 0 0 {name=l268 lab=vss global=false}
+C {lab_pin.sym} -520 1830 0 0 {name=l269 sig_type=std_logic lab=preset}
+C {gnd.sym} -520 1890 0 0 {name=l270 lab=vss global=false}
+C {lab_pin.sym} -360 1830 0 0 {name=l271 sig_type=std_logic lab=preset_b}
+C {gnd.sym} -360 1890 0 0 {name=l272 lab=vss global=false}
+C {lab_wire.sym} 210 -260 0 0 {name=l273 lab=s1}
+C {lab_wire.sym} -30 -50 0 0 {name=l274 lab=fp}
+C {lab_wire.sym} 470 -50 0 0 {name=l275 lab=fn}
+C {lab_wire.sym} -180 60 0 0 {name=l276 lab=rsp}
+C {lab_wire.sym} 620 60 0 0 {name=l277 lab=rsn}
+C {lab_wire.sym} -180 -270 0 0 {name=l278 lab=plp}
+C {lab_wire.sym} 620 -270 0 0 {name=l279 lab=pln}
+C {lab_wire.sym} 190 700 0 0 {name=l280 lab=cmx}
+C {lab_wire.sym} -10 840 0 0 {name=l281 lab=ddp}
+C {lab_wire.sym} 390 840 0 0 {name=l282 lab=ddn}
+C {lab_wire.sym} 1250 -30 0 0 {name=l283 lab=t2}
+C {lab_wire.sym} 920 780 0 0 {name=l284 lab=df}
+C {lab_wire.sym} -750 -260 0 0 {name=l285 lab=sf}
+C {lab_wire.sym} -830 -80 0 0 {name=l286 lab=ffp}
+C {lab_wire.sym} -670 -80 0 0 {name=l287 lab=ffn}
+C {lab_wire.sym} 2020 -160 0 0 {name=l288 lab=outp}
+C {lab_wire.sym} 2620 -160 0 0 {name=l289 lab=outn}
+C {lab_wire.sym} 2080 110 0 0 {name=l290 lab=zp}
+C {lab_wire.sym} 2700 190 0 0 {name=l291 lab=zn}
+C {lab_wire.sym} 1200 780 0 0 {name=l292 lab=cm2r}
+C {lab_wire.sym} 1370 600 0 0 {name=l293 lab=cm2d}
+C {lab_wire.sym} 1520 780 0 0 {name=l294 lab=d2}
+C {lab_wire.sym} 2320 890 0 0 {name=l295 lab=crp}
+C {lab_wire.sym} 3420 890 0 0 {name=l296 lab=crpb}
+C {lab_wire.sym} 2320 1250 0 0 {name=l297 lab=crn}
+C {lab_wire.sym} 3420 1250 0 0 {name=l298 lab=crnb}
 T {Feed-forward pair: gmf = gm1, so it cancels
 the right-half-plane zero of reversed nested Miller.
 MTF copies MT1 (37.5 uA). MFP and MFN copy M1P and M1N,
@@ -912,11 +904,11 @@ MRC, two fold-cascode fingers, holds the replica drains near the fold node.
 MP2D: replica sum, about 8.6 uA at tt.  MP2M, 9:8, cancels the replica's lower VDS.
 MN2D, four fingers, drives the CMFB2 tail MT2I.  MC2D, four M2 fingers,
 holds MN2D at the tail VDS.} 1060 1000 0 0 0.25 0.25 {}
-T {SC CMFB: CSP, CSN sense 100 fF; CRP, CRN refresh 100 fF} 1900 600 0 0 0.3 0.3 {}
-T {Refresh in ph1: crp, crn to vcm and crpb, crnb to cmref.  Transfer in ph2: to outp, outn and cmc.} 1900 1300 0 0 0.3 0.3 {}
-T {Reset while rsta is high: outputs, V1 and V2 shorted pairwise.} 1900 1580 0 0 0.3 0.3 {}
+T {SC CMFB: CSP, CSN sense 100 fF; CRP, CRN refresh 100 fF} 1900 780 0 0 0.3 0.3 {}
+T {Refresh in ph1: crp, crn to vcm and crpb, crnb to cmref.  Transfer in ph2: to outp, outn and cmc.} 1900 1450 0 0 0.3 0.3 {}
+T {Reset while rsta is high: outputs, V1 and V2 shorted pairwise.} 1900 1720 0 0 0.3 0.3 {}
 T {Preset from reset to the first ph2 edge: outputs to vcm and cmc to cmref.
-16 um so that the outputs are set to 0.6 V against stage 3 at 1.08 V and -40 C.} 1900 1840 0 0 0.3 0.3 {}
+16 um so that the outputs are set to 0.6 V against stage 3 at 1.08 V and -40 C.} 1900 1980 0 0 0.3 0.3 {}
 T {Estimated wire loads, 2 fF a net and 10 fF on the inputs and outputs; open in the LVS netlist} -1020 1180 0 0 0.3 0.3 {}
 T {Feed-forward pair} -1000 -500 0 0 0.4 0.4 {}
 T {Stage 1: folded cascode} -220 -500 0 0 0.4 0.4 {}
