@@ -116,8 +116,9 @@ def limit_text(row):
 def judged(row, values):
     """(where, value text, unit) of the values that the row judges: its corners and its operating point."""
     corners = row.get("corners")
-    conditions = {f"{key}={value:g}" if isinstance(value, (int, float)) else f"{key}={value}"
-                  for key, value in row.get("at", {}).items()}
+    conditions = [{f"{key}={value:g}" if isinstance(value, (int, float)) else f"{key}={value}"
+                   for value in (choices if isinstance(choices, list) else [choices])}
+                  for key, choices in row.get("at", {}).items()]
     kept = []
     for name, where, text, unit in values:
         if name != row["name"]:
@@ -125,7 +126,7 @@ def judged(row, values):
         parts = where.split()
         if corners and parts[0] not in corners:
             continue
-        if not conditions <= set(parts[1:]):
+        if not all(allowed & set(parts[1:]) for allowed in conditions):
             continue
         kept.append((where, text, unit))
     return kept

@@ -205,3 +205,65 @@ def test_missing_settling_run_fails(run, tmp_path):
 def test_command_reports_a_missing_run(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "nothing"), "--out", str(tmp_path / "doc")]) == 1
     assert "datasheet failed" in capsys.readouterr().err
+
+
+# SCHEMATIC PICTURE
+SVG = """<svg width="10" height="10">
+<style type="text/css">
+.l4{
+  fill: #229900;
+  stroke: #229900;
+  stroke-width: 0.2;
+}
+</style>
+<path class="l4" d="M0 0L5 5"/>
+<path class="l4" style="fill:none;" d="M1 1L2 2"/>
+<text fill="#0055ee" font-size="6">inp</text>
+</svg>"""
+
+
+def test_svg_styles_are_written_into_the_elements():
+    text = plots.inline_svg_styles(SVG)
+    assert "<style" not in text and "class=" not in text
+    assert '<path style="fill:#229900;stroke:#229900;stroke-width:1.2;" d="M0 0L5 5"/>' in text
+    assert '<path style="fill:#229900;stroke:#229900;stroke-width:1.2;fill:none;" d="M1 1L2 2"/>' in text
+    assert '<text font-family="DejaVu Sans" fill="#0055ee"' in text
+
+
+def test_svg_with_an_unknown_layer_fails():
+    with pytest.raises(ValueError, match="l7"):
+        plots.inline_svg_styles(SVG.replace('class="l4" d="M0', 'class="l7" d="M0'))
+
+
+def test_svg_without_styles_fails():
+    with pytest.raises(ValueError, match="no layer styles"):
+        plots.inline_svg_styles("<svg><path d='M0 0'/></svg>")
+
+
+# OPERATING POINTS OF A ROW
+VALUES = [("noise", "tt temp=125", "184.6", "uVrms"), ("noise", "tt temp=27", "150.0", "uVrms"),
+          ("noise", "ss_hot temp=-40", "170.0", "uVrms"), ("dc_gain", "tt", "105.39", "dB")]
+
+
+@pytest.mark.parametrize("at, kept", [({"temp": 125}, ["tt temp=125"]),
+                                      ({"temp": [-40, 125]}, ["tt temp=125", "ss_hot temp=-40"]),
+                                      ({}, ["tt temp=125", "tt temp=27", "ss_hot temp=-40"])])
+def test_row_takes_only_its_operating_points(at, kept):
+    row = {"name": "noise", "at": at}
+    assert [where for where, _, _ in datasheet.judged(row, VALUES)] == kept
+
+
+def test_row_takes_only_its_corners():
+    row = {"name": "noise", "corners": ["ss_hot"]}
+    assert [where for where, _, _ in datasheet.judged(row, VALUES)] == ["ss_hot temp=-40"]
+
+
+# WORST OF A ROW
+@pytest.mark.parametrize("bound, worst", [({"min": 80}, ("86.53", "ff_hot")), ({"max": 100}, ("105.39", "tt"))])
+def test_worst_in_both_orders(bound, worst):
+    row = {"name": "dc_gain", "figure": "ota_ac.gain_db", "unit": "dB", **bound}
+    values = [("dc_gain", "tt", "105.39", "dB"), ("dc_gain", "ff_hot", "86.53", "dB"),
+              ("dc_gain", "ss_hot", "93.75", "dB")]
+    for ordered_values in (values, list(reversed(values))):
+        result = datasheet.row_result(row, ordered_values, {}, {})
+        assert (result["worst"], result["where"]) == (f"{worst[0]} dB", worst[1])
