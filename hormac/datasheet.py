@@ -6,7 +6,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-
 from hormac import plots
 from hormac.post import ota_ac
 
