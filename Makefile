@@ -10,8 +10,8 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 
-.PHONY: all netlists symbols rtl pydeps check stage signoff mismatch-loop crossed clean
-all: netlists rtl pex
+.PHONY: all netlists symbols rtl model pydeps check stage signoff mismatch-loop crossed clean
+all: netlists rtl pex model
 
 # PYTHON PACKAGES
 # Only what the measurement code and its tests import.
@@ -45,6 +45,16 @@ rtl: build/ctrl/hormac_ctrl_cosim.vvp
 build/ctrl/hormac_ctrl_cosim.vvp: rtl/hormac_ctrl.sv rtl/hormac_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s hormac_ctrl_cosim $^
+
+# REAL-NUMBER MODEL
+# Verilator's own optimisation flags only: gcc 12.2 miscompiles under -march=native on some hosts.
+MODEL_SOURCES := rtl/hormac_ctrl.sv model/hormac_stage.sv model/hormac_model_top.sv
+model: build/model/hormac_model
+
+build/model/hormac_model: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing -j 1 --top-module hormac_model_top \
+	  -Mdir build/model/obj -o ../hormac_model $(MODEL_SOURCES)
 
 # LAYOUT
 # The IHP PCells load through KLAYOUT_PATH; the script writes build/gds/hormac_ota.gds.
