@@ -10,7 +10,7 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 
-.PHONY: all netlists symbols rtl model pydeps check stage signoff mismatch-loop crossed clean
+.PHONY: all netlists symbols rtl model model-spectrum pydeps check stage signoff mismatch-loop crossed clean
 all: netlists rtl pex model
 
 # PYTHON PACKAGES
@@ -82,6 +82,11 @@ check: all pydeps
 stage: all pydeps
 	signoff sim signoff/hormac.toml stage --corner tt
 	$(PYTHON) -m hormac.plots stage build/signoff/hormac.sim.stage/spec/stage/tt doc/stage_ramp.png
+
+# MODEL SPECTRUM FOR THE DATASHEET, from the model bench at tt
+model-spectrum: all pydeps
+	signoff sim signoff/hormac.toml model --corner tt --out build/signoff/model-spectrum
+	$(PYTHON) -m hormac.spectrum plot build/signoff/model-spectrum/spec/model/tt doc/model_spectrum.png
 
 signoff: all
 	signoff run signoff/hormac.toml

@@ -47,6 +47,7 @@ module hormac_stage (
       "offset_lo_mv": offset_lo_mv = value;
       "sampled_noise_uv": sampled_noise_uv = value;
       "hold_noise_uv": hold_noise_uv = value;
+      "next_stage_noise_uv": ;  // the back end's own
       default: $fatal(1, "model parameters: unknown name %s", name);
     endcase
   endfunction

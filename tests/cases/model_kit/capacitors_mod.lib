@@ -1,0 +1,2 @@
+* Stand-in for the kit's capacitor models: the cmim_core line only
+.model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea CJSW=40E-18)
