@@ -876,3 +876,37 @@ dummy device of hormac_sumswitch (39 uV per side, from igs and igd) and the gate
 circuit resets the node every conversion, so the estimate counts it at frequencies that never reach a sample. The
 bench's band was left as it is. The amplifier's remaining levers cost either settling at ss_hot (Cm1, attempts 12
 and 14), the right-half-plane zero (gm1, attempts 11 and 13) or headroom (load gm/Id).
+
+Real-number model
+-----------------
+
+The model (``model/hormac_stage.sv``) takes its capacitors from the netlist and the kit, and the rest of its
+parameters from the ``model`` bench's own runs of the loop, noise and thresholds decks and of a short MDAC run with
+forced decisions at the same corner (``hormac/post/model.py``). The notes below are the failures met while building
+it, with figures from ``signoff sim signoff/hormac.toml model --corner CORNER``.
+
+- **A free fit of the loop gain missed its own crossover.** A least-squares fit of unity frequency, zero and second
+  pole over a factor of 4 either side of crossover gave 11.55 MHz and 96.7 degrees at tt, against 10.32 MHz and
+  94.6 degrees from the loop bench. Above crossover the measured loop gain falls faster than two poles allow and
+  is 3 dB higher at 30 MHz, and the fit traded one end of the band against the other. The fit now holds the
+  measured crossover and phase margin exactly and chooses only the second pole, from which the zero and the
+  unity frequency follow. At every corner run the remaining misfit is 0.07 to 0.27 (rms of log magnitude and
+  phase in radians).
+- **The small-signal loop settled faster than the stage.** With the loop taken from the AC fit alone and every
+  phase starting from zero, the model's full-scale residues at ss_hot were 0.3 to 0.45 mV larger than the
+  transistors' (residue_diff_mv 0.4536). In the MDAC run the error tail at ss_hot decays with about 27 ns against
+  the 22 ns that the 7.18 MHz crossover gives, and the outputs enter each phase at about 0.42 of the previous
+  residue, because the reset does not clear them. The bench now scales every frequency of the fitted loop
+  (crossover and phase margin keep their ratio) until the model's error tail matches that of the last pre-roll
+  conversion, between 1 and 100 mV from its target, and starts each phase from the measured fraction of the
+  previous residue. At ss_hot the scale is 0.81 and residue_diff_mv fell to 0.2408. The slew rate is the largest
+  mean rate over 10 ns from 5 ns after the ph2 edge, because a rate between 10 % and 50 % of the step read the
+  jump at the edge, when the load and feedback capacitors connect, as a slew of 1281 V/us at ss_cold.
+- **DC gain from the lowest point of the loop sweep.** Taking the 1 kHz point as past a single pole failed at
+  ff_hot, where the bench's DC feed of the summing nodes gives that point a 3.7 degree lead. The estimate now
+  takes the largest |T| / cos(phase) below a hundredth of the crossover, and |T| alone where the phase leads. It
+  reads 4 to 5 dB below ota_ac's gain (100.39 against 105.39 dB at tt), which moves the residue by under 30 uV.
+- **Verilator ran on after $fatal and $finish.** Both only set a flag, so the statements after them in the same
+  block ran (a second file was opened with an empty name). The forced and sine runs are now exclusive branches.
+  A count declared inside the initial block that waits on events also read 0 after its loop, so it is declared
+  in the module.

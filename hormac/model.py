@@ -173,50 +173,96 @@ def fit_loop(frequency, gain, crossover, margin, span=4.0):
     return unity, zero, pole, error
 
 
-def dc_loop_gain(frequency, gain):
-    """Loop gain at DC from the lowest point, taken as past a single dominant pole: |T| / cos(phase)."""
-    value = complex(np.asarray(gain, complex)[0])
-    phase = -np.angle(value)
-    if not 0 <= phase < math.radians(89.5):
-        raise ModelError(f"the lowest loop-gain point has phase {-math.degrees(phase):.1f} deg, not a dominant pole's")
-    return abs(value) / math.cos(phase)
+def dc_loop_gain(frequency, gain, below=0.01):
+    """Loop gain at DC from the points below `below` times the crossover: the largest |T| / cos(phase), the form of
+    a single dominant pole, with |T| alone where the DC feed of the bench gives the phase a lead."""
+    gain = np.asarray(gain, complex)
+    magnitude = np.abs(gain)
+    crossed = np.flatnonzero(magnitude < 1)
+    if crossed.size == 0 or crossed[0] == 0:
+        raise ModelError("the loop gain does not start above 1 and cross below it")
+    low = np.asarray(frequency, float) <= below * np.asarray(frequency, float)[crossed[0]]
+    if not np.any(low):
+        raise ModelError("no loop-gain point lies a hundred times below the crossover")
+    phase = np.angle(gain[low])
+    if np.any(phase > math.radians(45)) or np.any(phase < -math.radians(135)):
+        raise ModelError("the low-frequency loop gain is not that of a negative loop")
+    lagging = (phase < 0) & (phase > -math.radians(80))
+    estimate = np.where(lagging, magnitude[low] / np.cos(phase), magnitude[low])
+    return float(np.max(estimate))
+
+
+# RESIDUE
+def ideal_residue(sampled, weight_a, weight_b, parameters):
+    """Settled flip-around residue of the model for a sampled input and the DAC weights (+1 or -1) of halves a, b."""
+    cs_a, cs_b, cf, cp = (parameters[name] for name in ("cs_a_ff", "cs_b_ff", "cf_ff", "cp_ff"))
+    loop_gain = 10 ** (parameters["gain_db"] / 20) * cf / (cs_a + cs_b + cf + cp)
+    return ((cs_a + cs_b + cf) * sampled - (cs_a * weight_a + cs_b * weight_b) * parameters["vref_v"]) / cf \
+        / (1 + 1 / loop_gain)
 
 
 # SETTLING
-def settle(target, window, unity, zero, pole, slew, step=0.05e-9):
-    """Output at the end of a window (s) of the loop whose integrator's rate is held to slew (V/s), from 0: the same
-    steps as the SystemVerilog model's."""
+def settle_waveform(target, times, unity, zero, pole, slew, start=0.0, step=0.05e-9):
+    """Output at each of the rising times (s from the phase's start) of the loop whose integrator's rate is held to
+    slew (V/s), from `start`: the same steps as the SystemVerilog model's."""
+    times = np.asarray(times, float)
+    if times.ndim != 1 or times.size == 0 or np.any(np.diff(times) < 0) or times[0] < 0:
+        raise ModelError("the times must be a rising, non-negative sequence")
     unity, zero, pole = (2 * math.pi * value for value in (unity, zero, pole))
     decay = 1 - math.exp(-pole * step)
-    drive = output = 0.0
-    for _ in range(int(window / step)):
+    drive = output = start
+    values, index = [], 0
+    for count in range(int(times[-1] / step) + 1):
+        while index < times.size and times[index] < (count + 0.5) * step:
+            values.append(output)
+            index += 1
         rate = min(max(unity * (target - output), -slew), slew)
         drive += rate * step
         output += (drive + rate / zero - output) * decay
-    return output
+    values += [output] * (times.size - index)
+    return np.array(values)
 
 
-def slew_rate(time, output, start, final, low=0.1, high=0.5):
-    """Mean rate (V/s) of a step that starts at `start` from 0 and ends at `final`, from low to high of the step."""
+def settle(target, window, unity, zero, pole, slew, start=0.0, step=0.05e-9):
+    """Output at the end of a window (s)."""
+    return float(settle_waveform(target, [round(window / step) * step], unity, zero, pole, slew, start, step)[0])
+
+
+def fit_time_scale(times, output, target, unity, zero, pole, slew, start, floor=1e-3, ceiling=0.1):
+    """Factor on every frequency of the loop that best matches a measured step (times from the phase's start) in
+    the log of the error to the target, where the measured error lies between floor and ceiling (V). The large
+    early error, with the jump when the capacitors connect, and the last fraction of a millivolt, where the
+    stage's own final value differs from the model's target, are left out."""
+    from scipy.optimize import minimize_scalar
+
+    times, output = np.asarray(times, float), np.asarray(output, float)
+    error = np.abs(target - output)
+    used = (error >= floor) & (error <= ceiling)
+    if np.count_nonzero(used) < 5:
+        raise ModelError(f"fewer than 5 points of the step lie between {floor * 1e3:g} and {ceiling * 1e3:g} mV "
+                         "from its target")
+
+    def misfit(scale):
+        modelled = settle_waveform(target, times[used], scale * unity, scale * zero, scale * pole, slew, start)
+        return float(np.mean((np.log(np.abs(target - modelled) + floor / 10) - np.log(error[used] + floor / 10)) ** 2))
+
+    found = minimize_scalar(misfit, bounds=(0.25, 4.0), method="bounded", options={"xatol": 1e-4})
+    if not found.success or min(abs(found.x - 0.25), abs(found.x - 4.0)) < 1e-3:
+        raise ModelError(f"the time scale of the step fit ran to its bound ({found.x:.3f})")
+    return float(found.x), float(math.sqrt(found.fun))
+
+
+def slew_rate(time, output, start, end, skip=5e-9, span=10e-9, grid=0.5e-9):
+    """Largest mean rate (V/s) of the output over `span`, from `skip` after start to end. The skip leaves out the
+    jump of the first nanoseconds, when the feedback and load capacitors connect."""
     time, output = np.asarray(time, float), np.asarray(output, float)
-    if abs(final) < 0.1:
-        raise ModelError("a step below 0.1 V gives no slew rate")
-    after = time >= start
-    part = output[after] / final
-    crossed = [np.flatnonzero(part >= level) for level in (low, high)]
-    if crossed[0].size == 0 or crossed[1].size == 0:
-        raise ModelError(f"the step from {start * 1e9:.1f} ns never reaches {high:g} of {final:.3f} V")
-    times = []
-    for level, indices in zip((low, high), crossed):
-        index = indices[0]
-        if index == 0:
-            raise ModelError(f"the step from {start * 1e9:.1f} ns is already past {level:g} of its final value")
-        t0, t1 = time[after][index - 1], time[after][index]
-        v0, v1 = part[index - 1], part[index]
-        times.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
-    if times[1] <= times[0]:
-        raise ModelError("the step does not rise")
-    return (high - low) * abs(final) / (times[1] - times[0])
+    if time.ndim != 1 or time.shape != output.shape or time.size < 2 or not np.all(np.diff(time) > 0):
+        raise ModelError("time and output must be equal-length sequences with rising time")
+    begins = np.arange(start + skip, end - span + grid / 2, grid)
+    if begins.size == 0 or begins[0] < time[0] or end > time[-1]:
+        raise ModelError(f"the record does not hold {(skip + span) * 1e9:g} ns from {start * 1e9:.1f} ns")
+    rates = np.abs(np.interp(begins + span, time, output) - np.interp(begins, time, output)) / span
+    return float(np.max(rates))
 
 
 # PARAMETER FILES

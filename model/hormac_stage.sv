@@ -25,6 +25,7 @@ module hormac_stage (
   real zero_mhz = 40.0;  // left-half-plane zero of the doublet
   real pole2_mhz = 60.0;
   real slew_v_per_us = 40.0;
+  real reset_fraction = 0.0;  // share of the previous residue left on the outputs by the reset
   real offset_hi_mv = 0.0;
   real offset_lo_mv = 0.0;
   real sampled_noise_uv = 106.0;  // input-referred, differential
@@ -43,6 +44,7 @@ module hormac_stage (
       "zero_mhz": zero_mhz = value;
       "pole2_mhz": pole2_mhz = value;
       "slew_v_per_us": slew_v_per_us = value;
+      "reset_fraction": reset_fraction = value;
       "offset_hi_mv": offset_hi_mv = value;
       "offset_lo_mv": offset_lo_mv = value;
       "sampled_noise_uv": sampled_noise_uv = value;
@@ -143,8 +145,9 @@ module hormac_stage (
 
   // SETTLING
   // Loop gain wu (1 + s/wz) / (s (1 + s/wp)): the feed-forward amplifier's doublet keeps the phase margin above
-  // 90 deg, which two plain poles can't. The integrator's rate is held to the slew rate.
-  function automatic real settle(real target, real window_ns);
+  // 90 deg, which two plain poles can't. The integrator's rate is held to the slew rate, and the phase starts from
+  // what the amplifier reset left of the previous residue.
+  function automatic real settle(real target, real start, real window_ns);
     real unity, zero, pole, slew, drive, rate, output_v, decay;
     int steps;
     unity = 2.0 * PI * unity_mhz * 1e-3;  // rad/ns
@@ -153,8 +156,8 @@ module hormac_stage (
     slew = slew_v_per_us * 1e-3;  // V/ns
     decay = 1.0 - $exp(-pole * STEP_NS);
     steps = int'(window_ns / STEP_NS);
-    drive = 0.0;
-    output_v = 0.0;
+    drive = start;
+    output_v = start;
     for (int step = 0; step < steps; step++) begin
       rate = unity * (target - output_v);
       if (rate > slew) rate = slew;
@@ -174,7 +177,7 @@ module hormac_stage (
     window_ns = $realtime - amplify_start;
     if (weight_a == 0.0 || weight_b == 0.0)
       $error("hormac_stage: a DAC half had no select in the phase that ended at %0t", $realtime);
-    residue = settle(ideal_residue(sampled, weight_a, weight_b), window_ns)
+    residue = settle(ideal_residue(sampled, weight_a, weight_b), reset_fraction * residue, window_ns)
               + noise(STAGE_GAIN * hold_noise_uv);
   end
 

@@ -105,8 +105,14 @@ def test_fit_needs_points_around_crossover():
 def test_dc_loop_gain_from_a_dominant_pole():
     frequency = np.logspace(3, 9, 241)
     assert model.dc_loop_gain(frequency, two_pole(frequency, 1e5, 200.0, 30e6)) == pytest.approx(1e5, rel=1e-3)
+    assert model.dc_loop_gain(frequency, two_pole(frequency, 2e4, 1e3, 30e6)) == pytest.approx(2e4, rel=5e-3)
+    # a DC feed that falls off below 20 Hz gives the lowest points a little lead
+    fed = two_pole(frequency, 2e4, 2e3, 30e6) * (1j * frequency / 20.0) / (1 + 1j * frequency / 20.0)
+    assert model.dc_loop_gain(frequency, fed) == pytest.approx(2e4, rel=0.02)
     with pytest.raises(model.ModelError):
         model.dc_loop_gain(frequency, -two_pole(frequency, 1e5, 200.0, 30e6))
+    with pytest.raises(model.ModelError):
+        model.dc_loop_gain(frequency, two_pole(frequency, 0.5, 200.0, 30e6))
 
 
 # SETTLING
@@ -134,13 +140,54 @@ def test_slew_limit_sets_the_early_rate():
     assert model.settle(0.5, 400e-9, 10e6, np.inf, 200e6, 10e6) == pytest.approx(0.5, abs=1e-6)
 
 
-def test_slew_rate_of_a_ramp_both_signs():
-    time = np.linspace(0, 100e-9, 1001)
-    ramp = np.minimum(30e6 * time, 0.5)
-    assert model.slew_rate(time, ramp, 0.0, 0.5) == pytest.approx(30e6, rel=1e-3)
-    assert model.slew_rate(time, -ramp, 0.0, -0.5) == pytest.approx(30e6, rel=1e-3)
+@pytest.mark.parametrize("scale", [0.8, 1.25])
+def test_time_scale_of_a_known_step(scale):
+    times = np.arange(0, 218e-9, 1e-9)
+    output = model.settle_waveform(-0.5, times, scale * 8e6, scale * 9e6, scale * 10e6, 15e6, start=0.2)
+    found, misfit = model.fit_time_scale(times, output, -0.5, 8e6, 9e6, 10e6, 15e6, 0.2)
+    assert found == pytest.approx(scale, rel=0.005)
+    assert misfit < 0.01
+
+
+def test_time_scale_needs_a_settling_tail():
+    times = np.arange(0, 218e-9, 1e-9)
     with pytest.raises(model.ModelError):
-        model.slew_rate(time, ramp / 10, 0.0, 0.5)
+        model.fit_time_scale(times, np.full(times.size, 0.2), -0.5, 8e6, 9e6, 10e6, 15e6, 0.2)
+
+
+def test_settle_waveform_ends_where_settle_does():
+    times = np.array([0.0, 50e-9, 218.75e-9])
+    values = model.settle_waveform(0.4, times, 8e6, 9e6, 10e6, 15e6, start=-0.1)
+    assert values[0] == -0.1
+    assert values[-1] == pytest.approx(model.settle(0.4, 218.75e-9, 8e6, 9e6, 10e6, 15e6, start=-0.1), abs=1e-12)
+    with pytest.raises(model.ModelError):
+        model.settle_waveform(0.4, times[::-1], 8e6, 9e6, 10e6, 15e6)
+
+
+def test_ideal_residue_of_each_decision():
+    parameters = {"cs_a_ff": 250.0, "cs_b_ff": 250.0, "cf_ff": 500.0, "cp_ff": 100.0, "vref_v": 0.5, "gain_db": 300.0}
+    assert model.ideal_residue(0.25, 1, -1, parameters) == pytest.approx(0.5)
+    assert model.ideal_residue(0.5, 1, 1, parameters) == pytest.approx(0.5)
+    assert model.ideal_residue(-0.5, -1, -1, parameters) == pytest.approx(-0.5)
+    assert model.ideal_residue(0.2, -1, 1, parameters) == pytest.approx(0.4)
+    uneven = dict(parameters, cs_a_ff=25.0)
+    assert model.ideal_residue(0.2, -1, 1, uneven) == pytest.approx(1.55 * 0.2 - 0.225)
+    assert model.ideal_residue(0.2, 1, -1, uneven) == pytest.approx(1.55 * 0.2 + 0.225)
+    finite = dict(parameters, gain_db=60.0)
+    assert model.ideal_residue(0.25, 1, -1, finite) == pytest.approx(0.5 / (1 + 1 / (1000 * 500 / 1100)))
+
+
+def test_slew_rate_of_a_ramp_both_signs():
+    time = np.linspace(0, 200e-9, 2001)
+    ramp = np.clip(30e6 * (time - 20e-9), 0, 0.5)
+    ramp[(time > 20e-9) & (time < 21e-9)] += 0.2  # the jump at the edge is skipped
+    assert model.slew_rate(time, ramp, 20e-9, 200e-9) == pytest.approx(30e6, rel=1e-3)
+    assert model.slew_rate(time, -ramp, 20e-9, 200e-9) == pytest.approx(30e6, rel=1e-3)
+    assert model.slew_rate(time, ramp / 2, 20e-9, 200e-9) == pytest.approx(15e6, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.slew_rate(time, ramp, 190e-9, 200e-9)
+    with pytest.raises(model.ModelError):
+        model.slew_rate(time[::-1], ramp, 20e-9, 200e-9)
 
 
 # PARAMETERS AND AGREEMENT

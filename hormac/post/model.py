@@ -15,10 +15,13 @@ BINARY = Path("build/model/hormac_model")
 SAMPLES = 4096
 CYCLES = 2039  # prime, so every sample phase differs; 0.9956 MHz at 2 MS/s
 AMPLITUDE = 0.472  # V, -0.5 dBFS of the 1.0 Vpp differential full scale
-PRE_ROLL = 2
+# Two conversions come before the judged ones: the second steps by about 0.7 V from what the reset left of the first
+# one's +0.5 V, and gives the step fit its waveform.
+PRE_ROLL_PATTERN = [(0.25, 1, 0), (-0.25, 1, 0)]
+PRE_ROLL = len(PRE_ROLL_PATTERN)
 STAGE_GAIN = 2.0
 BEFORE_END = 1e-9
-SLEW_STEP = 0.4  # V, smallest judged residue whose rise gives the slew rate
+SLEW_STEP = 0.4  # V, smallest output step of a judged conversion that gives the slew rate
 LOOP_INPUT_CM, LOOP_OUTPUT_CM = 0.30, 0.60
 
 AGREEMENT_DECK = """HORMAC model agreement: MDAC with driven phases and forced decisions
@@ -187,28 +190,30 @@ def fit_noise(folder):
     return sampling_total * 1e6, hold_uv, next_uv
 
 
-def transistor_residues(folder, count):
-    """(residues, references at the pins, slew rate V/s) of the last `count` conversions of the agreement run."""
+def transistor_run(folder, count):
+    """Residues, references at the pins and output at the ph2 edge of every conversion of the agreement run, its
+    slew rate (V/s) over the judged ones, and the waveform of the last pre-roll conversion for the step fit."""
     table = wavefile.read(folder / "agreement.txt", ["v(voutp)", "v(voutn)", "v(vrefp)", "v(vrefn)", "v(ph2_in)"])
     time, control = table["time"], table["v(ph2_in)"]
     level = float(np.max(control)) / 2
     starts = wavefile.crossings(time, control, level, rising=True)
     ends = wavefile.crossings(time, control, level, rising=False)
-    if ends.size != count + PRE_ROLL or starts.size != ends.size:
-        raise BenchError(f"agreement.txt holds {ends.size} amplification phases, {count + PRE_ROLL} expected")
-    starts, ends = starts[-count:], ends[-count:]
+    if ends.size != count or starts.size != ends.size:
+        raise BenchError(f"agreement.txt holds {ends.size} amplification phases, {count} expected")
     output = table["v(voutp)"] - table["v(voutn)"]
     residues = wavefile.sample(time, output, ends - BEFORE_END)
     references = wavefile.sample(time, table["v(vrefp)"] - table["v(vrefn)"], ends - BEFORE_END)
-    rates = []
-    for start, end, final in zip(starts, ends, residues):
-        if abs(final) >= SLEW_STEP:
-            inside = (time >= start) & (time <= end)
-            origin = float(wavefile.sample(time, output, np.array([start]))[0])
-            rates.append(model.slew_rate(time[inside], output[inside] - origin, start, final - origin))
+    origins = wavefile.sample(time, output, starts)
+    rates = [model.slew_rate(time, output, start, end)
+             for start, end, origin, final in list(zip(starts, ends, origins, residues))[PRE_ROLL:]
+             if abs(final - origin) >= SLEW_STEP]
     if not rates:
-        raise BenchError(f"no residue of at least {SLEW_STEP} V to take the slew rate from")
-    return residues, references, float(np.median(rates))
+        raise BenchError(f"no judged conversion steps by {SLEW_STEP} V to take the slew rate from")
+    fit = PRE_ROLL - 1
+    inside = (time >= starts[fit]) & (time <= ends[fit] - BEFORE_END)
+    step = {"times": time[inside] - starts[fit], "output": output[inside], "origin": float(origins[fit]),
+            "previous": float(residues[fit - 1])}
+    return residues, references, float(np.median(rates)), step
 
 
 def main():
@@ -228,7 +233,7 @@ def main():
         ngspice(folder, "loop.sp", deck_from_bench(benches / "loop.sp", header, netlist, root))
         ngspice(folder, "noise.sp", deck_from_bench(benches / "noise.sp", header, netlist, root))
         ngspice(folder, "thresholds.sp", deck_from_bench(benches / "thresholds.sp", header, netlist, root))
-        selects, input_p, input_n = agreement_sources([pattern[0]] * PRE_ROLL + pattern, vdd)
+        selects, input_p, input_n = agreement_sources(PRE_ROLL_PATTERN + pattern, vdd)
         stop = f"{((len(pattern) + PRE_ROLL) * TCONV + 20e-9) * 1e9:.3f}n"
         ngspice(folder, "agreement.sp", AGREEMENT_DECK.format(header=header, netlist=netlist, root=root,
                                                             selects=selects, input_p=input_p, input_n=input_n,
@@ -238,7 +243,7 @@ def main():
         fitted_loop = fit_loop(folder)
         sampled_uv, hold_uv, next_uv = fit_noise(folder)
         found = thresholds.measure(folder / "trials.txt")
-        residues, references, slew = transistor_residues(folder, len(pattern))
+        all_residues, references, slew, step = transistor_run(folder, PRE_ROLL + len(pattern))
     except (BenchError, model.ModelError, ValueError, OSError) as error:
         print(f"model failed: {error}")
         return 1
@@ -247,6 +252,7 @@ def main():
     if cp < 0:
         print(f"model failed: beta {fitted_loop['beta']:.4f} is above Cf / (Cs + Cf) of the netlist's capacitors")
         return 1
+    residues = all_residues[PRE_ROLL:]
     vref = float(np.mean(references))
     parameters = {
         "cs_a_ff": caps["cs_a"] * 1e15,
@@ -265,15 +271,30 @@ def main():
         "hold_noise_uv": hold_uv,
         "next_stage_noise_uv": next_uv,
     }
+
+    # STEP FIT
+    # The loop's frequencies are scaled together, so crossover and phase margin keep their ratio, until the model's
+    # settling tail matches that of the last pre-roll conversion from the level its reset left.
+    vin, above_lo, above_hi = PRE_ROLL_PATTERN[-1]
+    target = model.ideal_residue(vin, 1 if above_lo else -1, 1 if above_hi else -1, parameters)
+    try:
+        scale, step_misfit = model.fit_time_scale(step["times"], step["output"], target, fitted_loop["unity"],
+                                                  fitted_loop["zero"], fitted_loop["pole"], slew, step["origin"])
+    except model.ModelError as error:
+        print(f"model failed: step fit: {error}")
+        return 1
+    for name in ("unity_mhz", "zero_mhz", "pole2_mhz"):
+        parameters[name] *= scale
+    parameters["reset_fraction"] = step["origin"] / step["previous"]
     model.write_parameters(folder / "model_params.txt", parameters)
-    force = "".join(f"{vin} {above_lo} {above_hi}\n" for vin, above_lo, above_hi in pattern)
+    force = "".join(f"{vin} {above_lo} {above_hi}\n" for vin, above_lo, above_hi in PRE_ROLL_PATTERN + pattern)
     (folder / "model_force.txt").write_text(force)
 
     try:
         # MODEL RUNS
         run_model(folder, ["+model_params=model_params.txt", "+model_noise=0", "+model_force=model_force.txt",
                            "+model_residues=model_residues.txt"], "model_force.log")
-        rows = model.read_residues(folder / "model_residues.txt", len(pattern))
+        rows = model.read_residues(folder / "model_residues.txt", PRE_ROLL + len(pattern))[PRE_ROLL:]
         difference, worst = model.worst_difference(rows[:, 3], residues)
         run_model(folder, ["+model_params=model_params.txt", f"+model_codes={spectrum.CODES}",
                            f"+model_samples={SAMPLES}", f"+model_cycles={CYCLES}", f"+model_amplitude={AMPLITUDE}"],
@@ -283,7 +304,7 @@ def main():
         print(f"model failed: {error}")
         return 1
 
-    crossover, margin = model.crossing(fitted_loop["unity"], fitted_loop["zero"], fitted_loop["pole"])
+    crossover, margin = model.crossing(*(parameters[name] * 1e6 for name in ("unity_mhz", "zero_mhz", "pole2_mhz")))
     print(f"sndr_db = {sndr:.2f}")
     print(f"tone_dbfs = {level:.2f}")
     print(f"residue_diff_mv = {difference * 1e3:.4f}")
@@ -303,6 +324,9 @@ def main():
     print(f"zero_mhz = {parameters['zero_mhz']:.3f}")
     print(f"pole2_mhz = {parameters['pole2_mhz']:.3f}")
     print(f"loop_fit_rms = {fitted_loop['misfit']:.4f}")
+    print(f"time_scale = {scale:.4f}")
+    print(f"step_fit_rms = {step_misfit:.4f}")
+    print(f"reset_fraction = {parameters['reset_fraction']:.4f}")
     print(f"slew_v_per_us = {parameters['slew_v_per_us']:.2f}")
     print(f"offset_hi_mv = {parameters['offset_hi_mv']:.2f}")
     print(f"offset_lo_mv = {parameters['offset_lo_mv']:.2f}")
