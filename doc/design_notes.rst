@@ -909,4 +909,5 @@ it, with figures from ``signoff sim signoff/hormac.toml model --corner CORNER``.
 - **Verilator ran on after $fatal and $finish.** Both only set a flag, so the statements after them in the same
   block ran (a second file was opened with an empty name). The forced and sine runs are now exclusive branches.
   A count declared inside the initial block that waits on events also read 0 after its loop, so it is declared
-  in the module.
+  in the module. Its $sscanf returns -1 for a line with fewer words than the format, and a comment that starts
+  with the tool's name is read as a directive, so the parameter reader checks the words of a line itself.

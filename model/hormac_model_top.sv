@@ -46,9 +46,8 @@ module hormac_model_top;
   always @(negedge clk) if (sine) vin = amplitude * $sin(2.0 * PI * frequency_mhz * 1e-3 * $realtime);
 
   // IDEAL BACK END
-  // The rest of the pipeline quantises the residue over +-Vref with its own sampling noise, and the output code
-  // is 256 D + q on 0 to 1023.
-  real next_stage_noise_uv = 54.5;  // input-referred
+  // The rest of the pipeline quantises the residue over +-Vref with its own sampling noise (the stage reads it
+  // with its parameters), and the output code is 256 D + q on 0 to 1023.
 
   function automatic int back_end(real level);
     int step;
@@ -74,34 +73,17 @@ module hormac_model_top;
     return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * PI * uniform());
   endfunction
 
-  // PARAMETERS OF THE TOP
-  function automatic void read_parameters(string path);
-    string line, name;
-    real value;
-    int fd;
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "model parameters: can't open %s", path);
-    while ($fgets(line, fd) > 0) begin
-      if (line.len() < 2 || line[0] == "#") continue;
-      if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "model parameters: can't read '%s'", line);
-      if (name == "next_stage_noise_uv") next_stage_noise_uv = value;
-    end
-    $fclose(fd);
-  endfunction
-
   // RUN
   int conversions = 0;
 
   // One conversion is sampled in periods 8 to 14 and amplified in periods 0 to 6; its residue and code are read
   // on the clock edge after ph2 falls, and the next input is set there.
   initial begin
-    string params, force_path, residues_path, line;
+    string force_path, residues_path, line;
     int force_fd, residues_fd, read, above_lo, above_hi;
     real next_vin;
 
-    if ($value$plusargs("model_params=%s", params)) read_parameters(params);
     void'($value$plusargs("model_noise=%d", noise));
-    if (noise == 0) next_stage_noise_uv = 0.0;
 
     if ($value$plusargs("model_force=%s", force_path)) begin
       // FORCED DECISIONS: lines 'vin A B'
@@ -161,7 +143,7 @@ module hormac_model_top;
       sampled_vin = vin;
       @(negedge ph2);
       @(posedge clk);
-      level = residue + next_stage_noise_uv * 1e-6 * 2.0 * gaussian();
+      level = residue + (noise == 0 ? 0.0 : stage.next_stage_noise_uv * 1e-6 * 2.0 * gaussian());
       step = back_end(level);
       if (conversion >= WARM_UP)
         $fdisplay(codes_fd, "%.9f %0d %0d %0d %.9f", sampled_vin, code, step, 256 * code + step, residue);

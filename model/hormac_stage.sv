@@ -30,6 +30,7 @@ module hormac_stage (
   real offset_lo_mv = 0.0;
   real sampled_noise_uv = 106.0;  // input-referred, differential
   real hold_noise_uv = 151.0;  // input-referred, at the next stage's capacitors
+  real next_stage_noise_uv = 54.5;  // input-referred, the back end's own sampling
   bit  noise_on = 1'b1;
 
   function automatic void set_parameter(string name, real value);
@@ -49,24 +50,34 @@ module hormac_stage (
       "offset_lo_mv": offset_lo_mv = value;
       "sampled_noise_uv": sampled_noise_uv = value;
       "hold_noise_uv": hold_noise_uv = value;
-      "next_stage_noise_uv": ;  // the back end's own
+      "next_stage_noise_uv": next_stage_noise_uv = value;
       default: $fatal(1, "model parameters: unknown name %s", name);
     endcase
   endfunction
 
   // PARAMETER FILE
   // Lines are 'name value'; blank lines and lines starting with # are skipped, anything else stops the run.
+  // $sscanf under Verilator returns -1 for a line shorter than its format, so the words are checked apart.
+  function automatic bit number_word(string word);
+    if (word.len() == 0) return 1'b0;
+    for (int index = 0; index < word.len(); index++)
+      if (!(word[index] inside {["0" : "9"], ".", "e", "E", "+", "-"})) return 1'b0;
+    return 1'b1;
+  endfunction
+
   initial begin
-    string path, line, name;
+    string path, line, name, word, extra;
     real value;
-    int fd, noise, read;
+    int fd, noise;
     if ($value$plusargs("model_params=%s", path)) begin
       fd = $fopen(path, "r");
       if (fd == 0) $fatal(1, "model parameters: can't open %s", path);
       while ($fgets(line, fd) > 0) begin
         if (line.len() < 2 || line[0] == "#") continue;
-        read = $sscanf(line, "%s %f", name, value);
-        if (read != 2) $fatal(1, "model parameters: can't read '%s' in %s", line, path);
+        word = "";
+        if ($sscanf(line, "%s %s %s", name, word, extra) == 3 || !number_word(word)
+            || $sscanf(word, "%f", value) != 1)
+          $fatal(1, "model parameters: can't read '%s' in %s", line, path);
         set_parameter(name, value);
       end
       $fclose(fd);
