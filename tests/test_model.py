@@ -184,6 +184,10 @@ def test_slew_rate_of_a_ramp_both_signs():
     assert model.slew_rate(time, ramp, 20e-9, 200e-9) == pytest.approx(30e6, rel=1e-3)
     assert model.slew_rate(time, -ramp, 20e-9, 200e-9) == pytest.approx(30e6, rel=1e-3)
     assert model.slew_rate(time, ramp / 2, 20e-9, 200e-9) == pytest.approx(15e6, rel=1e-3)
+    steep_first = np.interp(time, [0, 20e-9, 40e-9, 140e-9], [0, 0, 0.4, 0.5])
+    shallow_first = np.interp(time, [0, 20e-9, 120e-9, 140e-9], [0, 0, 0.1, 0.5])
+    assert model.slew_rate(time, steep_first, 20e-9, 200e-9) == pytest.approx(20e6, rel=1e-3)
+    assert model.slew_rate(time, shallow_first, 20e-9, 200e-9) == pytest.approx(20e6, rel=1e-3)
     with pytest.raises(model.ModelError):
         model.slew_rate(time, ramp, 190e-9, 200e-9)
     with pytest.raises(model.ModelError):
