@@ -15,8 +15,8 @@ BINARY = Path("build/model/hormac_model")
 SAMPLES = 4096
 CYCLES = 2039  # prime, so every sample phase differs; 0.9956 MHz at 2 MS/s
 AMPLITUDE = 0.472  # V, -0.5 dBFS of the 1.0 Vpp differential full scale
-# Two conversions come before the judged ones: the second steps by about 0.7 V from what the reset left of the first
-# one's +0.5 V, and gives the step fit its waveform.
+# Two conversions come before the judged ones. The second steps from a +0.5 V residue to -0.5 V and gives the step
+# fit its waveform.
 PRE_ROLL_PATTERN = [(0.25, 1, 0), (-0.25, 1, 0)]
 PRE_ROLL = len(PRE_ROLL_PATTERN)
 STAGE_GAIN = 2.0
@@ -191,8 +191,8 @@ def fit_noise(folder):
 
 
 def transistor_run(folder, count):
-    """Residues, references at the pins and output at the ph2 edge of every conversion of the agreement run, its
-    slew rate (V/s) over the judged ones, and the waveform of the last pre-roll conversion for the step fit."""
+    """Residues and references at the pins of every conversion of the agreement run, its slew rate (V/s) over the
+    judged ones, and the waveform of the last pre-roll conversion for the step fit."""
     table = wavefile.read(folder / "agreement.txt", ["v(voutp)", "v(voutn)", "v(vrefp)", "v(vrefn)", "v(ph2_in)"])
     time, control = table["time"], table["v(ph2_in)"]
     level = float(np.max(control)) / 2
