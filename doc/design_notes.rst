@@ -882,7 +882,10 @@ Real-number model
 
 The model (``model/hormac_stage.sv``) takes its capacitors from the netlist and the kit, and the rest of its
 parameters from the ``model`` bench's own runs of the loop, noise and thresholds decks and of a short MDAC run with
-forced decisions at the same corner (``hormac/post/model.py``). The notes below are the failures met while building
+forced decisions at the same corner (``hormac/post/model.py``). The hold loop's phase margin is 82 to 95 degrees
+over the corners, above the 90 degrees that two poles can give, so the model's loop gain is an integrator with a
+left-half-plane zero and a second pole, wu (1 + s/wz) / (s (1 + s/wp)). Where the margin is under 90 degrees the
+fit may put the zero at infinity, which leaves two plain poles. The notes below are the failures met while building
 it, with figures from ``signoff sim signoff/hormac.toml model --corner CORNER``.
 
 - **A free fit of the loop gain missed its own crossover.** A least-squares fit of unity frequency, zero and second
