@@ -232,7 +232,11 @@ def main():
         benches = root / "benches"
         ngspice(folder, "loop.sp", deck_from_bench(benches / "loop.sp", header, netlist, root))
         ngspice(folder, "noise.sp", deck_from_bench(benches / "noise.sp", header, netlist, root))
-        ngspice(folder, "thresholds.sp", deck_from_bench(benches / "thresholds.sp", header, netlist, root))
+        # Four more bisection steps than the thresholds bench take each offset to 0.08 mV.
+        thresholds_deck = deck_from_bench(benches / "thresholds.sp", header, netlist, root)
+        if thresholds_deck.count("let steps = 7\n") != 1:
+            raise BenchError("benches/thresholds.sp no longer sets 'let steps = 7'")
+        ngspice(folder, "thresholds.sp", thresholds_deck.replace("let steps = 7\n", "let steps = 11\n"))
         selects, input_p, input_n = agreement_sources(PRE_ROLL_PATTERN + pattern, vdd)
         stop = f"{((len(pattern) + PRE_ROLL) * TCONV + 20e-9) * 1e9:.3f}n"
         ngspice(folder, "agreement.sp", AGREEMENT_DECK.format(header=header, netlist=netlist, root=root,
