@@ -893,7 +893,7 @@ it, with figures from ``signoff sim signoff/hormac.toml model --corner CORNER``.
   94.6 degrees from the loop bench. Above crossover the measured loop gain falls faster than two poles allow and
   is 3 dB higher at 30 MHz, and the fit traded one end of the band against the other. The fit now holds the
   measured crossover and phase margin exactly and chooses only the second pole, from which the zero and the
-  unity frequency follow. At every corner run the remaining misfit is 0.07 to 0.27 (rms of log magnitude and
+  unity frequency follow. Over the five corners the remaining misfit is 0.07 to 0.21 (rms of log magnitude and
   phase in radians).
 - **The small-signal loop settled faster than the stage.** With the loop taken from the AC fit alone and every
   phase starting from zero, the model's full-scale residues at ss_hot were 0.3 to 0.45 mV larger than the
