@@ -10,8 +10,8 @@ SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 
-.PHONY: all netlists symbols rtl pydeps check stage signoff mismatch-loop crossed clean
-all: netlists rtl pex
+.PHONY: all netlists symbols rtl logic reset-test flow flow-image pydeps check stage signoff mismatch-loop crossed clean
+all: netlists rtl pex logic
 
 # PYTHON PACKAGES
 # Only what the measurement code and its tests import.
@@ -45,6 +45,33 @@ rtl: build/ctrl/hormac_ctrl_cosim.vvp
 build/ctrl/hormac_ctrl_cosim.vvp: rtl/hormac_ctrl.sv rtl/hormac_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s hormac_ctrl_cosim $^
+
+# LOGIC BENCH AND RESET TEST
+# Verilator's own optimisation flags only: gcc 12.2 miscompiles under -march=native on some hosts.
+LOGIC_SOURCES := rtl/hormac_ctrl.sv model/hormac_stage.sv tb/hormac_logic_tb.sv
+logic: build/logic/hormac_logic build/logic/hormac_ctrl_reset.vvp
+
+build/logic/hormac_logic: $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing -j 1 --top-module hormac_logic_tb \
+	  -Mdir build/logic/obj -o ../hormac_logic $(LOGIC_SOURCES)
+
+build/logic/hormac_ctrl_reset.vvp: tb/hormac_ctrl_reset.sv rtl/hormac_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s hormac_ctrl_reset $^
+
+reset-test: build/logic/hormac_ctrl_reset.vvp
+	vvp -n $<
+
+# ROUTED LOGIC
+# The stock OpenROAD flow writes under build/flow only; flow-image renders its GDS for the documents.
+FLOW_HOME ?= /opt/orfs/flow
+ROUTED_GDS := build/flow/orfs/results/ihp-sg13g2/hormac_ctrl/base/6_final.gds
+flow:
+	bash flow/run.sh build/flow
+
+flow-image: flow
+	GDS=$(ROUTED_GDS) LAYER_PROPS=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp klayout -zz -r flow/snapshot.py
 
 # LAYOUT
 # The IHP PCells load through KLAYOUT_PATH; the script writes build/gds/hormac_ota.gds.
