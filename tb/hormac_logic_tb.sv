@@ -159,6 +159,7 @@ module hormac_logic_tb;
   // RESIDUE
   // The model's residue is final from the falling edge of ph2; it is read a period later, before the next sample.
   int amplified = 0;
+  bit pair_seen[4];  // indexed by {A, B}
 
   always @(negedge ph2) begin
     int conversion;
@@ -168,6 +169,7 @@ module hormac_logic_tb;
     #(PERIOD);
     if (conversion >= 0 && conversion < CONVERSIONS) begin
       {a, b} = decided[conversion];
+      pair_seen[{a, b}] = 1'b1;
       expected = 2.0 * sampled[conversion] - (real'(a) + real'(b) - 1.0) * vref;
       error = residue - expected;
       if (error < 0) error = -error;
@@ -189,6 +191,8 @@ module hormac_logic_tb;
     join_any
     if (amplified != CONVERSIONS)
       fail(amplified, $sformatf("only %0d of %0d conversions were amplified", amplified, CONVERSIONS));
+    for (int pair = 0; pair < 4; pair++)
+      if (!pair_seen[pair]) fail(-1, $sformatf("no conversion was amplified with A = %0d, B = %0d", pair / 2, pair % 2));
     $display("conversions = %0d", amplified);
     $display("residue_error_mv = %0.4f", worst_residue_error * 1e3);
     $display("failures = %0d", failures);
