@@ -8,14 +8,17 @@ read_liberty -corner slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # PARASITICS
-# The kit's rules give one nominal extraction. The slow corner takes it 10 % heavier, the fast corner as it is.
+# The kit's rules give one nominal extraction, so the slow corner takes it 11 % heavier and the fast corner 11 %
+# lighter. Each adjust_rc scales the extraction itself, not the previous adjustment.
 define_process_corner -ext_model_index 0 nominal
 extract_parasitics -ext_model_file $platform/rcx_patterns.rules
 write_spef $::env(REPORT_DIR)/nominal.spef
-adjust_rc -res_factor 1.1 -cc_factor 1.1 -gndc_factor 1.1
+adjust_rc -res_factor 1.11 -cc_factor 1.11 -gndc_factor 1.11
 write_spef $::env(REPORT_DIR)/slow.spef
+adjust_rc -res_factor 0.89 -cc_factor 0.89 -gndc_factor 0.89
+write_spef $::env(REPORT_DIR)/fast.spef
 read_spef -corner slow $::env(REPORT_DIR)/slow.spef
-read_spef -corner fast $::env(REPORT_DIR)/nominal.spef
+read_spef -corner fast $::env(REPORT_DIR)/fast.spef
 
 set ::clock_tree_built 1
 source $::env(HORMAC_SDC)
