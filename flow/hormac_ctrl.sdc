@@ -1,4 +1,5 @@
 # CLOCK
+# The flow takes ABC's target period from this line, so the number stays written out here.
 set clk_period 31.25
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]

@@ -37,7 +37,10 @@ iverilog -g2012 -o "$out/activity.vvp" -s hormac_ctrl_activity "$root/tb/hormac_
   cat "$out/activity.log"
   exit 1
 }
-vvp -n "$out/activity.vvp" +vcd="$out/activity.vcd" >>"$out/activity.log" 2>&1
+vvp -n "$out/activity.vvp" +vcd="$out/activity.vcd" >>"$out/activity.log" 2>&1 || {
+  tail -n 30 "$out/activity.log"
+  exit 1
+}
 
 # POWER
 openroad -no_init -threads $threads -exit "$root/flow/power.tcl" >"$out/power.log" 2>&1 || {
