@@ -876,3 +876,70 @@ dummy device of hormac_sumswitch (39 uV per side, from igs and igd) and the gate
 circuit resets the node every conversion, so the estimate counts it at frequencies that never reach a sample. The
 bench's band was left as it is. The amplifier's remaining levers cost either settling at ss_hot (Cm1, attempts 12
 and 14), the right-half-plane zero (gm1, attempts 11 and 13) or headroom (load gm/Id).
+
+Control logic and its flow
+--------------------------
+
+hormac_ctrl is checked three ways, each a command bench of ``signoff/hormac.toml`` with no analog corner:
+
+- ``logic`` runs the Verilator testbench ``tb/hormac_logic_tb.sv`` around hormac_ctrl and the real-number model
+  (model noise off), then the Icarus reset test ``tb/hormac_ctrl_reset.sv``. Both are built by ``make logic``.
+- ``flow`` runs ``flow/run.sh``: the kit's stock OpenROAD flow from ``flow/config.mk``, then timing and checks of
+  the routed block in ``flow/report.tcl`` and its power in ``flow/power.tcl``. ``make flow-image`` writes
+  ``doc/hormac_ctrl_routed.png`` from the routed GDS with ``flow/snapshot.py``.
+
+The testbench drives 36 conversions from a list of inputs. Twelve of them replace the comparators' decisions with
+forced pairs against the input's own decision, the bubble A = 0, B = 1 among them. Every conversion is held to the
+control timing table in the README (phase lengths and gaps to 1 ps, rsta from period 8 to the ph2 edge, no overlap
+of ph1 and ph2), to the DAC select table and code = A + B, and its residue to 2 Vin - D Vref within 1 mV, half an
+LSB of the nine bits behind the stage. Each decision pair must reach amplification at least once. The reset test
+asserts rst_n at ten points of the count, listed in the bench, and counts the output bits that are X or Z at any
+clock edge in the 40 periods after each release.
+
+The flow runs on two threads with fixed seeds and writes only under its run folder, and two runs gave the same DEF.
+It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, on the kit's nominal
+extraction scaled 11 % up for the slow corner and 11 % down for the fast one. Power is taken at the typical corner
+from a gate-level Icarus run of the final netlist over eight conversions.
+
+Figures from ``signoff sim signoff/hormac.toml flow`` and ``signoff sim signoff/hormac.toml logic`` on this tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - setup_slack_ns, worst of slow (23.415) and fast (24.238)
+     - 23.415 ns
+   * - hold_slack_ns, worst of slow (0.309) and fast (0.088), a removal check of rst_n
+     - 0.088 ns
+   * - violations: routing DRC, antenna, unrouted nets, max slew, capacitance and fanout
+     - 0 (0 of each)
+   * - power_uw, typical corner, 2 MS/s
+     - 50.19 uW
+   * - failures of the logic testbench
+     - 0 of 36 conversions
+   * - reset_unknowns
+     - 0 after 10 releases
+
+The logic's 50.19 uW adds to the stage's power row in a goal at 360 uW. With the 304.02 uW of the last CI run the sum
+is 354.2 uW. The goal itself is judged only by a whole ``signoff run``, which was not run here.
+
+The planted fault ``tests/faults/short_window.patch`` ends amplification one period early. On a patched copy of this
+tree, ``make logic`` and the logic bench gave 70 failures (ph2 187.5 ns against 218.75 ns and a 62.5 ns gap in each
+conversion), so logic_bench misses, while logic_reset still passes.
+
+Failures met:
+
+- Icarus returned true from ``$isunknown`` on a bit selected by a loop index, so the first reset test flagged all
+  twelve outputs while they were 0 or 1. Each bit is now compared with ``!==`` against 0 and 1. A copy of
+  hormac_ctrl without the reset of ``code`` then gave exactly the two code bits (``tests/cases``).
+- Icarus takes neither unpacked structs nor unpacked array parameters, so the release points are four parallel
+  arrays of the bench.
+- At a rising edge the counter still holds the period that ends there, so the reset test waits for a count one
+  below the listed one.
+- ``sta::max_fanout_violation_count`` stopped openroad with signal 11 in a session with two corners. The counts come
+  from ``report_check_types -violators`` instead, read pin by pin.
+- In this OpenROAD, report_worst_slack has no corner option and report_checks takes ``-scenes``. Each corner is
+  reported with ``report_checks -scenes``.
+- ``adjust_rc`` scales the extraction, not the previous adjustment, so the first fast corner came out at 0.80 of
+  nominal. Each factor is now given against the extraction.
