@@ -889,7 +889,7 @@ hormac_ctrl is checked three ways, each a command bench of ``signoff/hormac.toml
   ``doc/hormac_ctrl_routed.png`` from the routed GDS with ``flow/snapshot.py``.
 
 The testbench drives 36 conversions from a list of inputs. Twelve of them replace the comparators' decisions with
-forced pairs against the input's own decision, the bubble A = 0, B = 1 among them. Every conversion is held to the
+forced pairs, nine of which differ from the input's own decision and four of which are the bubble A = 0, B = 1. Every conversion is held to the
 control timing table in the README (phase lengths and gaps to 1 ps, rsta from period 8 to the ph2 edge, no overlap
 of ph1 and ph2), to the DAC select table and code = A + B, and its residue to 2 Vin - D Vref within 1 mV, half an
 LSB of the nine bits behind the stage. Each decision pair must reach amplification at least once. The reset test

@@ -9,7 +9,8 @@ module hormac_logic_tb;
 
   // STIMULUS
   // One entry per conversion: the input, and the decisions that replace the comparators' when forced is set.
-  // Forced pairs are chosen against the input's own decision, and include the bubble A = 0, B = 1.
+  // Nine forced pairs differ from the input's own decision, and four are the bubble A = 0, B = 1. Forced
+  // residues stay within the 1.0 V full scale.
   typedef struct {
     real        vin;
     bit         forced;
@@ -24,8 +25,8 @@ module hormac_logic_tb;
       '{0.15, 0, 2'b00}, '{0.25, 0, 2'b00}, '{0.35, 0, 2'b00}, '{0.45, 0, 2'b00},
       '{0.50, 0, 2'b00}, '{0.49, 0, 2'b00},
       '{0.05, 1, 2'b11}, '{0.20, 1, 2'b01}, '{-0.05, 1, 2'b00}, '{-0.20, 1, 2'b10},
-      '{0.10, 1, 2'b01}, '{-0.10, 1, 2'b01}, '{0.00, 1, 2'b01}, '{0.30, 1, 2'b10},
-      '{-0.30, 1, 2'b10}, '{0.20, 1, 2'b11}, '{-0.20, 1, 2'b00}, '{0.10, 1, 2'b10},
+      '{0.10, 1, 2'b01}, '{-0.10, 1, 2'b01}, '{0.00, 1, 2'b01}, '{0.24, 1, 2'b10},
+      '{-0.24, 1, 2'b10}, '{0.20, 1, 2'b11}, '{-0.20, 1, 2'b00}, '{0.10, 1, 2'b10},
       '{-0.124, 0, 2'b00}, '{-0.126, 0, 2'b00}, '{0.124, 0, 2'b00}, '{0.126, 0, 2'b00},
       '{-0.499, 0, 2'b00}, '{0.499, 0, 2'b00}
   };
