@@ -1,4 +1,3 @@
-# Power of the routed block at the typical corner, with the activity of simulated conversions.
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_liberty $::env(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_spef $::env(REPORT_DIR)/nominal.spef

@@ -1,4 +1,3 @@
-# Sign-off reports of the routed block at the slow and fast corners, read by hormac.post.flow.
 set results $::env(RESULTS_DIR)
 set platform $::env(PLATFORM_DIR)
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# hormac_ctrl through the kit's stock OpenROAD flow, then timing, checks and power of the routed block.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
