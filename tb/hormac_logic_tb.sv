@@ -158,7 +158,7 @@ module hormac_logic_tb;
   end
 
   // RESIDUE
-  // The model's residue is final from the falling edge of ph2; it is read a period later, before the next sample.
+  // The model's residue is final from the falling edge of ph2; it is read half a period later, in the gap.
   int amplified = 0;
   bit pair_seen[4];  // indexed by {A, B}
 
@@ -167,7 +167,7 @@ module hormac_logic_tb;
     real expected, error;
     logic a, b;
     conversion = amplifying;
-    #(PERIOD);
+    #(PERIOD / 2);
     if (conversion >= 0 && conversion < CONVERSIONS) begin
       {a, b} = decided[conversion];
       pair_seen[{a, b}] = 1'b1;
