@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification, the plan and the
 limits. Each finding below has the case that failed, its severity, the fix now in the design, and the test or run
-that covers it. Findings R12 and R13 are covered by parts that are not built yet, and stand in ``signoff/pending``
-until they are. The figures in the failing cases are the reviewers' hand and small-model estimates, made
+that covers it. The figures in the failing cases are the reviewers' hand and small-model estimates, made
 before any circuit was simulated.
 
 .. list-table::
@@ -89,13 +88,15 @@ before any circuit was simulated.
      - The co-simulated control block draws nothing in ngspice, so its power never reaches the judged figure.
      - minor
      - The flow reports the logic's power, and a goal bounds the sum with the transistor figure at 360 uW.
-     - The flow and its goal, not built yet (``signoff/pending``).
+     - The flow bench prints the routed logic's ``power_uw`` at 2 MS/s, and the goal ``power_with_logic_uw`` in
+       ``signoff/hormac.toml`` adds it to row ``power`` and bounds the sum at 360 uW.
    * - R13
      - Every row ran on the schematic, so a layout fault such as a dropped via would pass.
      - serious
      - The drawn OTA gets its layout key in the main configuration and a configuration of its own of kind
        analog for DRC, LVS and extraction, with a planted layout fault aimed at LVS.
-     - The OTA layout and its configuration, not built yet (``signoff/pending``).
+     - ``signoff/hormac_ota.toml`` (DRC, LVS and extraction of the drawn OTA) and its dropped-via fault on
+       ``lvs``; every row of ``signoff/hormac.toml`` simulates the extracted OTA.
 
 Review of the first cut
 -----------------------
@@ -199,5 +200,9 @@ marked as estimates.
      - serious
      - The model takes the gain and DAC weight of each decision from the capacitors and Vref at the pins, and
        agreement is judged with noise off and decisions forced.
-     - Row ``model_agreement`` and the small-sampling-capacitor fault on row ``sndr``, both with the model,
-       which is not built yet (``signoff/pending``).
+     - Row ``model_agreement`` and the small-sampling-capacitor fault on row ``sndr``. In the model
+       (``model/hormac_stage.sv``) the residue function takes Cs_a, Cs_b, Cf and the summing-node parasitic Cp
+       with the finite-gain factor, and ``vref`` is the reference at the pins. The ``model`` bench
+       (``hormac/post/model.py``) reads Cs_a, Cs_b and Cf from the cap_cmim sizes in the netlist under test and
+       the kit's capacitance at the corner, Cp from beta of the loop run, and Vref from the pins in its MDAC run.
+       That run drives the phases and forces every decision, and the model is compared with its noise off.
