@@ -73,10 +73,12 @@ rhp_zero_ratio 16.62 at tt and 9.54 at ss_hot, and ss_hot settling 0.2330 mV.
 ## Getting started
 
 The project needs the tools of this machine's image: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`
-(`/opt/pdk`), xschem, KLayout, Magic, Netgen, Icarus Verilog, GNU Make, Python 3, and the sign-off command
-`signoff`, which the project needs for its sign-off and for the extraction of the drawn amplifier. `make check` and
-`make stage` install the Python packages that the code imports (numpy, scipy, matplotlib and pytest). Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+(`/opt/pdk`), xschem, KLayout, Magic, Netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow
+scripts under `FLOW_HOME` (`/opt/orfs/flow`), GNU Make, Python 3, and the sign-off command `signoff`, which the
+project needs for its sign-off and for the extraction of the drawn amplifier. `make check` and `make stage` install
+the Python packages that the code imports (numpy, scipy, matplotlib and pytest). Only a run of `signoff run` whose
+last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list of open
+items in `signoff/pending`.
 
 Two commands do the work on a fresh machine:
 
@@ -86,7 +88,15 @@ Two commands do the work on a fresh machine:
 | `make check` | builds everything and runs the pytest suite of the measurement code |
 
 Longer runs, not in CI, are make targets: `make mismatch-loop` (loop and ota_ac over the ten fixed seeds at tt) and
-`make crossed` (the block benches at the crossed corners of `signoff/crossed/hormac_crossed.toml`).
+`make crossed` (the block benches at the crossed corners of `signoff/crossed/hormac_crossed.toml`). Other targets:
+
+| Command | What it does |
+|---|---|
+| `make model` | builds the real-number model under Verilator into `build/model/` (part of `make`) |
+| `make logic` | builds the self-checking logic bench under Verilator and the Icarus reset test into `build/logic/` (part of `make`) |
+| `make flow` | runs `hormac_ctrl` through the OpenROAD flow into `build/flow/`; `make flow-image` also writes `doc/hormac_ctrl_routed.png` |
+| `make datasheet` | writes the datasheet's tables and plots from a finished `signoff run` (`DATASHEET_RUNS`, default `build/signoff/hormac`) |
+| `make model-spectrum`, `make schematic-png` | the model's spectrum and the amplifier schematic's picture for the datasheet |
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds from source, calls `make check`, then runs
 `signoff run` on every configuration in `signoff/` (`hormac.toml` for the whole stage, `hormac_ota.toml` for the
@@ -99,12 +109,15 @@ drawn amplifier's DRC, LVS and gain) and prints the wall and CPU time of each on
 | `cells/` | xschem leaf cells, one block a file, with symbols written by `tools/make_symbol.py` |
 | `spice/` | hand-written SPICE levels: `hormac_mdac`, `hormac_subadc`, `hormac` |
 | `rtl/` | `hormac_ctrl.sv` and its co-simulation wrapper for ngspice's d_cosim |
+| `model/` | the real-number SystemVerilog model of the stage, `hormac_stage.sv`, and its Verilator top with the ideal back end |
+| `tb/` | the self-checking logic bench, the Icarus reset test and the gate-level activity bench of the flow |
+| `flow/` | the OpenROAD flow configuration, constraints and report scripts of `hormac_ctrl` |
 | `layout/` | `hormac_ota.py`, the KLayout script that draws the amplifier from the kit's PCells, and its snapshot script |
 | `benches/` | ngspice decks, one per bench, with the whole-stage rig in `benches/include/` |
 | `hormac/` | measurement code (Python) and the benches' post steps in `hormac/post/` |
 | `tests/` | pytest tests, their input files in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the limits copied from the specification, and the open items |
-| `doc/` | design review, design notes and datasheet plots |
+| `doc/` | datasheet, design review, design notes and the datasheet's plots |
 
 `make` writes the simulation netlists of every leaf into `build/sim/`, the LVS netlists, without the wire-load
 capacitors, into `build/lvs/`, the amplifier's layout into `build/gds/`, and its extracted netlist, with the gate
@@ -132,6 +145,8 @@ The DAC select lines are ph2 gated by the registered decisions A (above -Vref/4)
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with the rows of the last CI run, the amplifier's poles and zeros at each
+  corner, and its plots.
 - `doc/design_review.rst`: the faults found in the plan before design, and the test or run that covers each.
 - `doc/design_notes.rst`: the design failures met, with cause and fix, the recorded noise attempts, the layout and
   what extraction moved.
