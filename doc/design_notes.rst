@@ -959,8 +959,8 @@ Figures from ``signoff sim signoff/hormac.toml flow`` and ``signoff sim signoff/
    * - reset_unknowns
      - 0 after 10 releases
 
-The logic's 50.19 uW adds to the stage's power row in a goal at 360 uW. With the 304.02 uW of the last CI run the sum
-is 354.2 uW. The goal itself is judged only by a whole ``signoff run``, which was not run here.
+The logic's 50.19 uW adds to the stage's power row in a goal at 360 uW. The first CI run with the flow judged the
+goal at 354.21 uW (304.02 uW of the stage at tt), which holds.
 
 The planted fault ``tests/faults/short_window.patch`` ends amplification one period early. On a patched copy of this
 tree, ``make logic`` and the logic bench gave 70 failures (ph2 187.5 ns against 218.75 ns and a 62.5 ns gap in each
@@ -981,3 +981,14 @@ Failures met:
   reported with ``report_checks -scenes``.
 - ``adjust_rc`` scales the extraction, not the previous adjustment, so the first fast corner came out at 0.80 of
   nominal. Each factor is now given against the extraction.
+
+Amplifier schematic redrawn
+---------------------------
+
+The amplifier's schematic was redrawn by signal flow, with wires in place of a label on most pins. Its simulation
+and LVS netlists stayed byte-identical, and ``signoff run signoff/hormac_ota.toml`` passed on it.
+
+- **Crossed feed-forward fault after the redraw.** The first CI run after the redraw stopped at the faults check,
+  because the patch's schematic hunk still named the labels of the old drawing (``patch.log``: hunk 1 failed). The
+  cascode drains now reach v2p and v2n through the labels l9 and l10 at the ends of their wires, and the patch swaps
+  those two. On a patched copy, ``make netlists`` gives MFCP on v2n and MFCN on v2p, as the layout hunk does.
