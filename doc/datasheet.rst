@@ -334,5 +334,67 @@ from a run of its own).
 Model spectrum
 ~~~~~~~~~~~~~~
 
-The output spectrum of the real-number model for a near-Nyquist input will be placed here as
-``doc/model_spectrum.png`` once the model is built. Until then the sndr and model_agreement rows have no figure.
+.. image:: model_spectrum.png
+   :alt: Output spectrum of the real-number model at tt
+
+Spectrum of the real-number model with an ideal 9-bit back end at tt, 4096 coherent points with 2039 input cycles
+(0.9956 MHz at 2 MS/s, -0.5 dBFS), rectangular window, every bin but DC and the tone counted as noise and
+distortion (model bench of the last CI run, written by ``python3 -m hormac.spectrum plot`` from its tt folder).
+
+Real-number model
+-----------------
+
+``model/hormac_stage.sv`` models one conversion with its equations. The input is sampled at the falling edge of
+ph1e with its kT/C noise, and the comparators decide on the input at the strobe against plus and minus Vref/4 with
+their fitted offsets. The residue is ((Cs_a + Cs_b + Cf) Vs - (Cs_a Da + Cs_b Db) Vref) / Cf, divided by
+1 + 1 / (A0 beta) with beta = Cf / (Cs_a + Cs_b + Cf + Cp), so each half of the sampling capacitor carries its own
+DAC weight. The output then slews and settles over the real length of the ph2 window, with a loop gain
+wu (1 + s/wz) / (s (1 + s/wp)). The zero stands for the feed-forward path, which holds the hold-loop phase margin
+above 90 degrees at four corners, where two plain poles cannot. The amplifier's hold noise is added at the end of
+the phase, and the next stage's own sampling noise at the back end. ``model/hormac_model_top.sv`` drives the
+stage from hormac_ctrl and quantises the residue with an ideal 9-bit back end, and runs under Verilator with fixed
+seeds.
+
+The model bench (``hormac/post/model.py``) fits the parameters at each corner from its own runs of the blocks,
+with the amplifier extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Source
+   * - Cs_a, Cs_b, Cf
+     - the cap_cmim sizes of hormac_caps in the netlist under test and the kit's capacitance at the corner
+   * - Cp, A0, beta, crossover, phase margin
+     - the hold-loop AC run (the loop bench's deck); Cp from beta and the capacitors
+   * - loop time scale, reset fraction
+     - the last pre-roll conversion of a short MDAC run with driven phases, at reltol 1e-4
+   * - slew rate, Vref at the pins
+     - the same MDAC run: the median of the largest 10 ns rates of its judged steps, and the mean reference
+       at the ends of its phases
+   * - threshold offsets
+     - the sub-ADC run of the thresholds bench's deck
+   * - sampled, hold and next-stage noise
+     - the noise bench's .noise runs at the corner's temperature, an estimate
+
+The same MDAC run converts ten judged conversions with forced decisions (every decision pair, the bubble
+included, full-scale residues of both signs and inputs near both thresholds). The model converts the same inputs
+with its noise off, and row model_agreement takes the largest difference between the two residues. A sampling
+capacitor unit typed ten times too small moves Cs_a in the model as well as in the transistor run, and the model's
+sndr then falls to about 17 dB.
+
+Control logic
+-------------
+
+hormac_ctrl is synthesised, placed and routed by the kit's stock OpenROAD flow (``flow/run.sh``) in a 140 um by
+140 um die, and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. Its
+power at 2 MS/s comes from the typical Liberty corner with the switching activity of a gate-level run of the routed
+netlist. The self-checking testbench (``tb/hormac_logic_tb.sv``) runs hormac_ctrl with the model for 36
+conversions and checks the phase lengths, the gaps, the DAC select table and the residue. The reset test
+(``tb/hormac_ctrl_reset.sv``) releases rst_n at ten points of the count in Icarus and counts unknown outputs.
+
+.. image:: hormac_ctrl_routed.png
+   :alt: Routed hormac_ctrl
+
+The routed control block (``make flow-image``, from a run of ``make flow``).

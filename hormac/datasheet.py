@@ -1,6 +1,7 @@
 """Datasheet tables and plots from finished sign-off runs: python3 -m hormac.datasheet RUN_FOLDER [RUN_FOLDER ...]."""
 import argparse
 import csv
+import decimal
 import math
 import sys
 import tomllib
@@ -18,7 +19,7 @@ GENERATOR = "hormac/datasheet.py"
 SOURCES = {
     "ota_ac": "extracted", "cm_loops": "extracted", "loop": "extracted", "settling": "extracted",
     "noise": "extracted", "stage": "extracted", "stage_mismatch": "extracted",
-    "thresholds": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic",
+    "thresholds": "schematic", "model": "model, extracted amplifier", "logic": "RTL", "flow": "routed logic",
 }
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -154,9 +155,19 @@ def row_result(row, values, pending, table):
     # The run's own table judges every corner it ran, so only rows without a corner list can be compared.
     printed = table.get(row.get("about", ""))
     if printed and not row.get("corners") and not row.get("at"):
-        if not math.isclose(float(printed["Worst"]), worst, rel_tol=1e-9, abs_tol=1e-12):
+        if not printed_as(printed["Worst"], worst):
             raise RunError(f"row {row['name']}: values.csv gives {text} at {where}, table.md {printed['Worst']}")
     return result
+
+
+def printed_as(text, value):
+    """True if value rounds to the number printed as text, to the last digit that the text shows."""
+    try:
+        exponent = decimal.Decimal(text.strip()).as_tuple().exponent
+        printed = float(text)
+    except (decimal.InvalidOperation, ValueError):
+        raise RunError(f"can't read the number {text!r}") from None
+    return abs(printed - value) <= 0.5 * 10.0 ** exponent * (1 + 1e-9) + 1e-15
 
 
 def rst_table(header, rows, widths=None):

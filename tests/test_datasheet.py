@@ -69,7 +69,7 @@ def test_known_run_gives_known_rows(run, tmp_path):
     assert rows["threshold"] == ["at most 60 mV, 20 samples a corner", "75.0 mV", "ff_cold", "schematic", "missed"]
     assert rows["power"] == ["at most 360 uW", "304.02 uW", "tt", "extracted", "met"]
     assert rows["power_typical"] == ["at most 200 uW (stretch)", "304.02 uW", "tt", "extracted", "stretch missed"]
-    assert rows["sndr"] == ["at least 58 dB", "", "", "model",
+    assert rows["sndr"] == ["at least 58 dB", "", "", "model, extracted amplifier",
                             "no figure in this run; open item: the model is not built yet"]
     assert rows["loop_phase_margin"][1:] == ["", "", "extracted", "no figure in this run"]
 
@@ -120,6 +120,17 @@ def test_table_that_disagrees_with_values_fails(run, tmp_path):
     table.write_text(table.read_text().replace("| 93.80 | dB | ss_hot |", "| 95.00 | dB | ss_hot |"))
     with pytest.raises(datasheet.RunError, match="dc_gain"):
         build([run], tmp_path / "doc")
+
+
+def test_table_worst_rounded_to_its_printed_digits():
+    assert datasheet.printed_as("0.23303", 0.233032)
+    assert datasheet.printed_as("105.4", 105.39)
+    assert datasheet.printed_as("1.2e-3", 0.00124)
+    assert not datasheet.printed_as("0.2331", 0.233032)
+    assert not datasheet.printed_as("0.23303", 0.233042)
+    assert not datasheet.printed_as("-0.23303", 0.233032)
+    with pytest.raises(datasheet.RunError, match="can't read"):
+        datasheet.printed_as("n/a", 1.0)
 
 
 def test_value_from_two_run_folders_fails(run, tmp_path):
