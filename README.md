@@ -25,8 +25,10 @@ The amplifier is drawn (`layout/hormac_ota.py`, clean in DRC and LVS) and every 
 from its layout, inside the schematic capacitor array and the rest of the stage, whose blocks are schematic netlists
 with junction areas and estimated wire loads. Corners are the specification's five (tt is 1.20 V and 27 C). The whole
 stage converts its ramp correctly at every corner and over mismatch, and starts up within 7.001 periods at every
-corner. One row misses with the extracted amplifier, rhp_zero at ss_hot, and the model, logic and flow rows wait
-for their parts; `signoff/pending` lists each with its reason and best figure.
+corner. The real-number model, with parameters fitted at each corner from block runs of the extracted amplifier,
+meets the SNDR row and agrees with the transistor residues, and the control logic passes its self-checking bench,
+its reset test and the OpenROAD flow. One row misses, rhp_zero at ss_hot; `signoff/pending` lists it with its reason,
+its best figure and the recorded attempts.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -44,21 +46,33 @@ for their parts; `signoff/pending` lists each with its reason and best figure.
 | function_mismatch, 10 mismatch samples | 0 | 0 in every sample | | extracted | met |
 | power, 2 MS/s, references and bias included | at most 360 uW (stretch 200 uW) | 304.02 uW | | extracted | met, stretch missed |
 | startup, output CM within 5 mV, periods from the ramp's start | at most 10 | 3.001 | 7.001 (ss_cold) | extracted | met |
-| sndr, model_agreement | 58 dB, 0.5 mV | | | | model not built, pending |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | logic bench and flow not built, pending |
+| sndr, near-Nyquist input, ideal back end | at least 58 dB | 60.11 dB | 59.55 dB (ff_hot) | model, extracted amplifier | met |
+| model_agreement, end-of-phase residue against the transistor MDAC | at most 0.5 mV | 0.0499 mV | 0.2408 mV (ss_hot) | model, extracted amplifier | met |
+| logic_bench, failed checks over 36 conversions | 0 | 0 | | RTL with the model | met |
+| logic_reset, outputs unknown after 10 releases of rst_n | 0 | 0 | | RTL, Icarus | met |
+| flow_setup, slow and fast corners, 5 % derate | at least 0 ns | | 23.415 ns | routed logic | met |
+| flow_hold, slow and fast corners, 5 % derate | at least 0 ns | | 0.088 ns | routed logic | met |
+| flow_violations, routing DRC, antenna, unrouted, slew, capacitance, fanout | 0 | 0 | | routed logic | met |
+| goal power_with_logic_uw: power plus the logic's 50.19 uW at 2 MS/s | at most 360 uW | 354.21 uW | | extracted and routed logic | met |
 | hormac_ota: DRC, LVS, ota_dc_gain | clean, match, at least 80 dB | 105.39 dB | 86.53 dB (ff_hot) | extracted | met |
 
 Every figure comes from the CI run `bash .ci/run` on a clean clone of this tree (`signoff run -j 8` of
-`signoff/hormac.toml` and `signoff/hormac_ota.toml`; reports in `build/signoff/*/report.json`); none is from the
-model. "Extracted" means the drawn amplifier's netlist from Magic with its fingers merged, and the sub-ADC row
-involves no amplifier. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis:
-at tt the sampled noise across the capacitors (106.0 uV) and the hold-phase noise across the next stage's
+`signoff/hormac.toml` and `signoff/hormac_ota.toml`; reports in `build/signoff/*/report.json`). The sndr and
+model_agreement rows come from the real-number model, whose parameters the model bench fits at each corner from
+its own runs of the extracted amplifier in the MDAC. The logic rows come from its RTL, and the flow rows from the
+routed block. "Extracted" means the drawn amplifier's netlist from Magic with its fingers merged, and the sub-ADC
+row involves no amplifier. The noise figure is an estimate from .noise, because ngspice has no periodic noise
+analysis: at tt the sampled noise across the capacitors (106.0 uV) and the hold-phase noise across the next stage's
 capacitors, input-referred (151.2 uV), with the next stage's own switches (54.5 uV) printed apart. The offset
 fitted over the ramp is under 0.12 mV at every corner and between -9.6 mV and +6.8 mV over the mismatch samples,
-whose power spreads from 267.4 to 341.4 uW. The drawn amplifier is 52692 um2. The planted faults are caught in the
-same run: crossed feed-forward drains fail loop_phase_margin (36.53 deg at ff_hot), and a dropped via fails lvs of
-hormac_ota. CI took 781 s on 8 cores and 74.5 CPU-minutes (signoff/hormac.toml 744 s and 73.3 CPU-minutes,
-signoff/hormac_ota.toml 13 s and 0.6 CPU-minutes).
+whose power spreads from 267.4 to 341.4 uW. The drawn amplifier is 52692 um2. The logic's power, 50.19 uW, is
+taken at the typical Liberty corner from the activity of a gate-level run of the routed netlist, and the goal adds
+it to the stage's 304.02 uW. The planted faults are caught in the same run: crossed feed-forward drains fail
+loop_phase_margin (36.53 deg at ff_hot), a sampling capacitor unit ten times too small fails sndr (16.66 to 16.68 dB at every
+corner), an amplification window one period short fails logic_bench (70 failed checks), and a dropped via fails lvs
+of hormac_ota. CI took 1022 s on 8 cores and 91.1 CPU-minutes
+(signoff/hormac.toml 946 s and 89.3 CPU-minutes, signoff/hormac_ota.toml 16 s and 0.7 CPU-minutes), on a clean
+clone of commit 45c855d, which differs from this tree in README.md only.
 
 What extraction moved, against the schematic (`doc/design_notes.rst`, measured on the layout before the preset and
 routing changes): DC gain and headroom not at all, loop phase margin by 1 to 2 deg, gain margin by up to 4 dB,
