@@ -49,7 +49,7 @@ build/ctrl/hormac_ctrl_cosim.vvp: rtl/hormac_ctrl.sv rtl/hormac_ctrl_cosim.sv
 
 # REAL-NUMBER MODEL
 # Verilator's own optimisation flags only: gcc 12.2 miscompiles under -march=native on some hosts.
-MODEL_SOURCES := rtl/hormac_ctrl.sv model/hormac_stage.sv model/hormac_model_top.sv
+MODEL_SOURCES := rtl/hormac_ctrl.sv model/hormac_noise_pkg.sv model/hormac_stage.sv model/hormac_model_top.sv
 model: build/model/hormac_model
 
 build/model/hormac_model: $(MODEL_SOURCES)
@@ -59,7 +59,7 @@ build/model/hormac_model: $(MODEL_SOURCES)
 
 # LOGIC BENCH AND RESET TEST
 # Verilator's own optimisation flags only: gcc 12.2 miscompiles under -march=native on some hosts.
-LOGIC_SOURCES := rtl/hormac_ctrl.sv model/hormac_stage.sv tb/hormac_logic_tb.sv
+LOGIC_SOURCES := rtl/hormac_ctrl.sv model/hormac_noise_pkg.sv model/hormac_stage.sv tb/hormac_logic_tb.sv
 logic: build/logic/hormac_logic build/logic/hormac_ctrl_reset.vvp
 
 build/logic/hormac_logic: $(LOGIC_SOURCES)

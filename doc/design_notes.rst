@@ -915,6 +915,13 @@ it, with figures from ``signoff sim signoff/hormac.toml model --corner CORNER``.
   in the module. Its $sscanf returns -1 for a line with fewer words than the format, and a comment that starts
   with the tool's name is read as a directive, so the parameter reader checks the words of a line itself.
 
+- **Noise state through a package function.** The stage and the top each had their own copy of the xorshift
+  generator, so it moved into ``model/hormac_noise_pkg.sv``. With the state passed as an inout argument from inside
+  the module's noise function, every draw under Verilator came out the same, as if the state never advanced. The
+  noise became a constant 3.9 mV offset, and sndr at tt rose from 60.11 to 61.48 dB on the same parameters. The
+  package now returns the next state and each module assigns it itself. The model's codes and residues from the tt
+  parameters of the CI run are then byte-identical to those of the copies.
+
 Control logic and its flow
 --------------------------
 

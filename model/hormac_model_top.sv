@@ -58,19 +58,14 @@ module hormac_model_top;
   endfunction
 
   // NEXT-STAGE NOISE
-  logic [63:0] state = 64'h9e37_79b9_7f4a_7c15;
-
-  function automatic real uniform();
-    logic [63:0] product;
-    state = state ^ (state >> 12);
-    state = state ^ (state << 25);
-    state = state ^ (state >> 27);
-    product = state * 64'h2545_f491_4f6c_dd1d;
-    return (real'(product[63:11]) + 0.5) / 9007199254740992.0;
-  endfunction
+  logic [63:0] state = 64'h9e37_79b9_7f4a_7c15;  // fixed seed, apart from the stage's
 
   function automatic real gaussian();
-    return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * PI * uniform());
+    real first;
+    state = hormac_noise_pkg::next_state(state);
+    first = hormac_noise_pkg::uniform(state);
+    state = hormac_noise_pkg::next_state(state);
+    return hormac_noise_pkg::gaussian(first, hormac_noise_pkg::uniform(state));
   endfunction
 
   // RUN

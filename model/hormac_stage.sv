@@ -90,23 +90,14 @@ module hormac_stage (
   end
 
   // GAUSSIAN NOISE
-  // xorshift64* with a fixed seed, so every run draws the same sequence in any simulator.
-  logic [63:0] state = 64'h2545_f491_4f6c_dd1d;
-
-  function automatic real uniform();
-    logic [63:0] product;
-    state = state ^ (state >> 12);
-    state = state ^ (state << 25);
-    state = state ^ (state >> 27);
-    product = state * 64'h2545_f491_4f6c_dd1d;
-    return (real'(product[63:11]) + 0.5) / 9007199254740992.0;
-  endfunction
+  logic [63:0] state = 64'h2545_f491_4f6c_dd1d;  // fixed seed
 
   function automatic real gaussian();
-    real radius, angle;
-    radius = $sqrt(-2.0 * $ln(uniform()));
-    angle = 2.0 * PI * uniform();
-    return radius * $cos(angle);
+    real first;
+    state = hormac_noise_pkg::next_state(state);
+    first = hormac_noise_pkg::uniform(state);
+    state = hormac_noise_pkg::next_state(state);
+    return hormac_noise_pkg::gaussian(first, hormac_noise_pkg::uniform(state));
   endfunction
 
   function automatic real noise(real rms_uv);

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hormac import loop, model, noise, spectrum, thresholds, wavefile
+from hormac.post import loop as loop_post
 from hormac.post import noise as noise_post
 
 BINARY = Path("build/model/hormac_model")
@@ -22,7 +23,6 @@ PRE_ROLL = len(PRE_ROLL_PATTERN)
 STAGE_GAIN = 2.0
 BEFORE_END = 1e-9
 SLEW_STEP = 0.4  # V, smallest output step of a judged conversion that gives the slew rate
-LOOP_INPUT_CM, LOOP_OUTPUT_CM = 0.30, 0.60
 
 AGREEMENT_DECK = """HORMAC model agreement: MDAC with driven phases and forced decisions
 .include "{header}"
@@ -165,17 +165,10 @@ def run_model(folder, arguments, log):
 
 
 def fit_loop(folder):
-    operating = wavefile.read_values(folder / "loop_op.txt", ["cm_in", "cm_out"])
-    voltage = wavefile.read(folder / "loop_voltage.txt", ["tv", "beta_ac"])
-    current = wavefile.read(folder / "loop_current.txt", ["ti"])
-    frequency = voltage["frequency"]
-    if frequency.shape != current["frequency"].shape or not np.allclose(frequency, current["frequency"]):
-        raise BenchError("the two loop injections have different frequency points")
-    gain = loop.loop_gain(voltage["tv"], current["ti"])
+    operating, frequency, gain, beta = loop_post.read_run(folder)
     phase_margin, _, crossover = loop.margins(frequency, gain)
-    beta = float(np.interp(1e6, frequency, np.abs(voltage["beta_ac"])))
     unity, zero, pole, misfit = model.fit_loop(frequency, gain, crossover, phase_margin)
-    wavefile.check_common_mode(operating, {"cm_in": LOOP_INPUT_CM, "cm_out": LOOP_OUTPUT_CM})
+    wavefile.check_common_mode(operating, {"cm_in": loop_post.INPUT_CM, "cm_out": loop_post.OUTPUT_CM})
     return {"crossover": crossover, "phase_margin": phase_margin, "beta": beta,
             "dc_loop_gain": model.dc_loop_gain(frequency, gain), "unity": unity, "zero": zero, "pole": pole,
             "misfit": misfit}
