@@ -117,22 +117,10 @@ def read_noise_shares(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        if line.startswith("largest hold sources"):
-            break
-        name, equals, number = line.partition(" = ")
-        if not equals:
-            raise ValueError(f"{path}: can't read {line!r}")
-        try:
-            values[name.strip()] = float(number)
-        except ValueError:
-            raise ValueError(f"{path}: can't read {line!r}") from None
+    figures = path.read_text().split("largest hold sources")[0]
     groups = [name for name, _ in noise.HOLD_GROUPS] + ["hold_other"]
     groups += [name for name, _ in noise.SAMPLING_GROUPS] + ["sampling_other"]
-    needed = ["input_uvrms"] + [f"{name}_uv" for name in groups]
-    if missing := [name for name in needed if name not in values]:
-        raise ValueError(f"{path} has no {', '.join(missing)}")
+    values = wavefile.parse_values(figures, path, ["input_uvrms"] + [f"{name}_uv" for name in groups])
     shares = {name: values[f"{name}_uv"] for name in groups}
     total = values["input_uvrms"]
     # Each figure is printed to 0.1 uV, so the powers add up only to within that rounding.

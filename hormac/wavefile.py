@@ -64,19 +64,25 @@ def read_values(path, needed=()):
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path} is missing")
+    return parse_values(path.read_text(), path, needed)
+
+
+def parse_values(text, source, needed=()):
+    """{name: value} from the lines 'name = number' of text, read from source; any other non-blank line is an
+    error."""
     values = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if not line.strip():
             continue
         name, equals, number = line.partition("=")
         try:
             values[name.strip()] = float(number)
         except ValueError:
-            raise WaveError(f"{path}: can't read '{line}'") from None
+            raise WaveError(f"{source}: can't read '{line}'") from None
         if not equals or not name.strip():
-            raise WaveError(f"{path}: can't read '{line}'")
+            raise WaveError(f"{source}: can't read '{line}'")
     if missing := [name for name in needed if name not in values]:
-        raise WaveError(f"{path} has no value {', '.join(missing)}")
+        raise WaveError(f"{source} has no value {', '.join(missing)}")
     return values
 
 

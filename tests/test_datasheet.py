@@ -173,19 +173,16 @@ def test_noise_shares_add_up():
     assert "hold_other" in shares and "sampling_other" in shares
 
 
-def test_noise_log_without_a_group_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("stage3_uv = 61.0\n", "", "stage3_uv"),
+    ("input_pair_uv = 85.1", "input_pair_uv = 185.1", "add up"),
+])
+def test_noise_log_without_a_group_or_adding_up_wrong_fails(tmp_path, old, new, message):
     log = tmp_path / "post.log"
     text = (CASE / "spec" / "noise" / "tt_temp_125" / "post.log").read_text()
-    log.write_text(text.replace("stage3_uv = 61.0\n", ""))
-    with pytest.raises(ValueError, match="stage3_uv"):
-        plots.read_noise_shares(log)
-
-
-def test_noise_groups_that_do_not_add_up_fail(tmp_path):
-    log = tmp_path / "post.log"
-    text = (CASE / "spec" / "noise" / "tt_temp_125" / "post.log").read_text()
-    log.write_text(text.replace("input_pair_uv = 85.1", "input_pair_uv = 185.1"))
-    with pytest.raises(ValueError, match="add up"):
+    assert old in text
+    log.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match=message):
         plots.read_noise_shares(log)
 
 

@@ -1,12 +1,11 @@
 """Runs the three common-mode loops of hormac_ota broken at their control nets, hold phase, and prints the margins."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hormac import cm_loops, wavefile
+from hormac import cm_loops, ngspice, wavefile
 from hormac.loop import margins
 
 DECK = """* hormac_ota common-mode loops, hold phase
@@ -110,11 +109,10 @@ def main():
     body = "\n".join(runs)
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=folder / "cm_loops_cells.spice", runs=body)
     (folder / "cm_loops.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "cm_loops.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "cm_loops.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines() if line.lower().startswith("error")]
-    if done.returncode != 0 or failed:
-        print(f"cm_loops failed: ngspice exited with {done.returncode}{' after ' + failed[0] if failed else ''}, see cm_loops.log")
+    try:
+        ngspice.run(folder, "cm_loops.sp")
+    except ngspice.SimulationError as error:
+        print(f"cm_loops failed: {error}")
         return 1
 
     results = {}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hormac import loop, model, noise, spectrum, thresholds, wavefile
+from hormac import loop, model, ngspice, noise, spectrum, thresholds, wavefile
 from hormac.post import loop as loop_post
 from hormac.post import noise as noise_post
 
@@ -143,15 +143,12 @@ def deck_from_bench(path, header, netlist, root):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:]]) + "\n"
 
 
-def ngspice(folder, deck, text):
+def simulate(folder, deck, text):
     (folder / deck).write_text(text)
-    log = folder / deck.replace(".sp", ".log")
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines() if line.lower().startswith("error")]
-    if done.returncode != 0 or failed:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck}{' after ' + failed[0] if failed else ''}, "
-                         f"see {log.name}")
+    try:
+        ngspice.run(folder, deck)
+    except ngspice.SimulationError as error:
+        raise BenchError(f"{deck}: {error}") from None
 
 
 def run_model(folder, arguments, log):
@@ -223,18 +220,18 @@ def main():
 
         # BLOCK SIMULATIONS
         benches = root / "benches"
-        ngspice(folder, "loop.sp", deck_from_bench(benches / "loop.sp", header, netlist, root))
-        ngspice(folder, "noise.sp", deck_from_bench(benches / "noise.sp", header, netlist, root))
+        simulate(folder, "loop.sp", deck_from_bench(benches / "loop.sp", header, netlist, root))
+        simulate(folder, "noise.sp", deck_from_bench(benches / "noise.sp", header, netlist, root))
         # Four more bisection steps than the thresholds bench take each offset to 0.08 mV.
         thresholds_deck = deck_from_bench(benches / "thresholds.sp", header, netlist, root)
         if thresholds_deck.count("let steps = 7\n") != 1:
             raise BenchError("benches/thresholds.sp no longer sets 'let steps = 7'")
-        ngspice(folder, "thresholds.sp", thresholds_deck.replace("let steps = 7\n", "let steps = 11\n"))
+        simulate(folder, "thresholds.sp", thresholds_deck.replace("let steps = 7\n", "let steps = 11\n"))
         selects, input_p, input_n = agreement_sources(PRE_ROLL_PATTERN + pattern, vdd)
         stop = f"{((len(pattern) + PRE_ROLL) * TCONV + 20e-9) * 1e9:.3f}n"
-        ngspice(folder, "agreement.sp", AGREEMENT_DECK.format(header=header, netlist=netlist, root=root,
-                                                            selects=selects, input_p=input_p, input_n=input_n,
-                                                            stop=stop))
+        simulate(folder, "agreement.sp", AGREEMENT_DECK.format(header=header, netlist=netlist, root=root,
+                                                             selects=selects, input_p=input_p, input_n=input_n,
+                                                             stop=stop))
 
         # FITS
         fitted_loop = fit_loop(folder)
