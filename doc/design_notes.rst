@@ -907,7 +907,7 @@ it, with figures from ``signoff sim signoff/hormac.toml model --corner CORNER``.
   jump at the edge, when the load and feedback capacitors connect, as a slew of 1281 V/us at ss_cold.
 - **DC gain from the lowest point of the loop sweep.** Taking the 1 kHz point as past a single pole failed at
   ff_hot, where the bench's DC feed of the summing nodes gives that point a 3.7 degree lead. The estimate now
-  takes the largest |T| / cos(phase) below a hundredth of the crossover, and |T| alone where the phase leads. It
+  takes the largest ``|T| / cos(phase)`` below a hundredth of the crossover, and ``|T|`` alone where the phase leads. It
   reads 4 to 5 dB below ota_ac's gain (100.39 against 105.39 dB at tt), which moves the residue by under 30 uV.
 - **Verilator ran on after $fatal and $finish.** Both only set a flag, so the statements after them in the same
   block ran (a second file was opened with an empty name). The forced and sine runs are now exclusive branches.
@@ -999,3 +999,11 @@ and LVS netlists stayed byte-identical, and ``signoff run signoff/hormac_ota.tom
   because the patch's schematic hunk still named the labels of the old drawing (``patch.log``: hunk 1 failed). The
   cascode drains now reach v2p and v2n through the labels l9 and l10 at the ends of their wires, and the patch swaps
   those two. On a patched copy, ``make netlists`` gives MFCP on v2n and MFCN on v2p, as the layout hunk does.
+
+Datasheet generator
+-------------------
+
+- **Datasheet rows from a whole run.** On the first CI run's folder, ``make datasheet`` stopped at the settling row:
+  values.csv gave 0.233032 mV at ss_hot and table.md 0.23303, and the generator compared the two exactly. The
+  sign-off table prints five significant digits, so the generator now accepts a worst figure that rounds to the
+  digits printed, and a test holds it to half of the last printed digit.

@@ -70,9 +70,9 @@ taken at the typical Liberty corner from the activity of a gate-level run of the
 it to the stage's 304.02 uW. The planted faults are caught in the same run: crossed feed-forward drains fail
 loop_phase_margin (36.53 deg at ff_hot), a sampling capacitor unit ten times too small fails sndr (16.66 to 16.68 dB at every
 corner), an amplification window one period short fails logic_bench (70 failed checks), and a dropped via fails lvs
-of hormac_ota. CI took 932 s on 8 cores and 85.5 CPU-minutes
-(signoff/hormac.toml 865 s and 83.9 CPU-minutes, signoff/hormac_ota.toml 14 s and 0.6 CPU-minutes), on a clean
-clone of commit cbd14b3, which differs from this tree in README.md only.
+of hormac_ota. CI took 949 s on 8 cores and 85.2 CPU-minutes
+(signoff/hormac.toml 876 s and 83.4 CPU-minutes, signoff/hormac_ota.toml 16 s and 0.7 CPU-minutes), on a clean
+clone of commit c6227c9, which differs from this tree in README.md and doc/design_notes.rst only.
 
 What extraction moved, against the schematic (`doc/design_notes.rst`, measured on the layout before the preset and
 routing changes): DC gain and headroom not at all, loop phase margin by 1 to 2 deg, gain margin by up to 4 dB,
