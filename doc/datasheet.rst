@@ -99,6 +99,7 @@ test bench and do not follow vdd.
    * - voutp, voutn
      - output
      - 0.6 V common mode, residue of plus and minus 0.5 V differential into the next stage's sampling network
+       (load under Operating conditions)
    * - clk_core
      - output
      - clock after the receiver, to hormac_ctrl
@@ -261,8 +262,11 @@ the process corner.
      - best case
 
 The noise row is judged at 125 C at each process and supply corner. The test benches drive the stage through
-source impedances (100 ohm on the input, 50 ohm on the references, vcm and vcmi, 10 Mohm beside iref) and load the
-output with the next stage's sampling network.
+source impedances (100 ohm on the input, 50 ohm on the references, vcm and vcmi, 10 Mohm beside iref) and load
+each output with the next stage's sampling network, two 0.25 pF cap_cmim halves with their bottom plates at vcmi,
+each behind a hormac_switch transmission gate that is closed during ph2 and set to vrefp or vrefn by the next
+stage's DAC during ph1. The settling, noise and loop rows hold for this load. A next stage that samples through a
+half-size copy of the stage's own input network, with its bootstrapped switches, fails the settling row at ss_hot.
 
 Results
 -------

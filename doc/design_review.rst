@@ -308,6 +308,12 @@ open item in ``signoff/pending`` carries its best figure.
        corners and over the seeds; the common-mode resonance recorded in the design notes kept it out of the
        product.
      - cm_loops at every corner; ``make mismatch-loop``.
+   * - R44
+     - A half-size copy of the stage's input network as next-stage load: settling 0.304 mV at ss_hot
+       (``signoff sim``, bench copy of 323e3ea).
+     - moderate
+     - The datasheet names the load that the settling, noise and loop rows hold for.
+     - Not in CI; this run only.
 
 Second pass of the amplifier
 ----------------------------

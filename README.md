@@ -23,13 +23,14 @@ in a 218.75 ns window for the next stage.
 
 The amplifier is drawn (`layout/hormac_ota.py`, clean in DRC and LVS) and every row below simulates it as extracted
 from its layout, inside the schematic capacitor array and the rest of the stage, whose blocks are schematic netlists
-with junction areas and estimated wire loads. Corners are the specification's five (tt is 1.20 V and 27 C). Every row
-of the specification is met and `signoff run signoff/hormac.toml` ends SIGNOFF PASS. The whole stage converts its
-ramp correctly at every corner and over mismatch, and starts up within 6.001 periods at every corner. The
-real-number model, with parameters fitted at each corner from block runs of the extracted amplifier, meets the SNDR
-row and agrees with the transistor residues, and the control logic passes its self-checking bench, its reset test
-and the OpenROAD flow. The design targets of the amplifier's second pass that are not met yet (headroom, stage-3
-current over mismatch, the settling, noise and rhp_zero aims) are listed in `signoff/pending` with their best figures.
+with junction areas and estimated wire loads. Corners are the specification's five (tt is 1.20 V and 27 C). The
+outputs drive the next-stage load that the datasheet's operating conditions name. Every row of the specification is
+met and `signoff run signoff/hormac.toml` ends SIGNOFF PASS. The whole stage converts its ramp correctly at every
+corner and over mismatch, and starts up within 6.001 periods at every corner. The real-number model, with parameters
+fitted at each corner from block runs of the extracted amplifier, meets the SNDR row and agrees with the transistor
+residues, and the control logic passes its self-checking bench, its reset test and the OpenROAD flow. The design
+targets of the amplifier's second pass that are not met yet (headroom, stage-3 current over mismatch, the settling,
+noise and rhp_zero aims) are listed in `signoff/pending` with their best figures.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
