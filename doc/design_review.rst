@@ -309,11 +309,11 @@ open item in ``signoff/pending`` carries its best figure.
        product.
      - cm_loops at every corner; ``make mismatch-loop``.
    * - R44
-     - A half-size copy of the stage's input network as next-stage load: settling 0.304 mV at ss_hot
+     - A half-size copy of the stage's input network as next-stage load: settling 0.304 mV at ss_hot, extracted
        (``signoff sim``, bench copy of 323e3ea).
      - moderate
-     - The datasheet names the load that the settling, noise and loop rows hold for.
-     - Not in CI; this run only.
+     - The datasheet names the load that the rows hold for.
+     - This run only, not in CI.
 
 Second pass of the amplifier
 ----------------------------
